@@ -1,0 +1,19 @@
+margin: negative resistance at code 31, real crystal
+* ----------------------------------------------------------------------------
+* margin.sp    negative-resistance margin at code 31, 12 MHz crystal
+* ----------------------------------------------------------------------------
+
+.option num_threads=1
+.param code=31 c0=4p
+.include bench/margin_fixture.spice
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 801 11.96e6 11.99e6
+let zr = real(v(board_xt) - v(board_xtb))
+let zi = imag(v(board_xt) - v(board_xtb))
+wrdata margin.dat zr zi
+.endc
+.end

@@ -1,0 +1,44 @@
+stability: loop gain of the self-bias loops at code 31
+* ----------------------------------------------------------------------------
+* stability.sp    loop gain of the self-bias loops, motional arm open
+* ----------------------------------------------------------------------------
+
+.include bench/crystal.spice
+.include bench/pins.spice
+.include bench/reference.spice
+.include bench/code_fixed.spice
+.option num_threads=1
+
+* supply and reference
+Vdd vdd 0 {vdd}
+Xref iref diaxtal_reference
+Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code=31
+
+* leaves as in the core, amplifier gate broken out of XT
+Xdac  iref code4 code3 code2 code1 code0 idac pbias nbias vdd 0 diaxtal_dac
+Xamp  xt_gate xtb idac vdd 0 diaxtal_amplifier
+Xfb   xt xtb vdd 0 diaxtal_pseudo_resistor
+Xdet  xt valley replica pbias nbias vdd 0 diaxtal_detector
+Xcmp  valley replica above pbias nbias vdd 0 diaxtal_comparator
+Xsq   xt clk_out pbias nbias vdd 0 diaxtal_squarer
+Xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
+Cwire clk_out 0 50f
+
+* injection at the gate, whose load is capacitive, so the voltage ratio is the loop gain
+Vinj xt_gate xt dc 0 ac 1
+
+* pins and C0, motional arm open
+Xpin1 xt board_xt diaxtal_pin
+Xpin2 xtb board_xtb diaxtal_pin
+Xc0 board_xt board_xtb diaxtal_crystal_open
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac dec 40 10 1e9
+let tr = real(-v(xt) / v(xt_gate))
+let ti = imag(-v(xt) / v(xt_gate))
+wrdata stability_amplifier.dat tr ti
+.endc
+.end

@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# calibration.py    whole-circuit calibration run and locked-code margin
+# ----------------------------------------------------------------------------
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from tools.diaxtal import crystal, waveform  # noqa: E402
+
+F_NOMINAL = 12.0e6
+WAIT_LOG2 = 5
+CLOCK_HZ = 1.0e6
+WAIT_S = 2**WAIT_LOG2 / CLOCK_HZ
+RESET_RELEASE_S = 2e-6
+SEARCH_LIMIT_S = 800e-6
+CODE_BITS = ("code4", "code3", "code2", "code1", "code0")
+STANDARD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set norefvalue
+set num_threads=1
+"""
+
+
+def includes(header, netlist):
+    cells = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / STANDARD_CELLS
+    files = [header, netlist, cells] + [ROOT / name for name in (
+        "netlist/diaxtal_core.spice", "bench/crystal.spice", "bench/pins.spice",
+        "bench/reference.spice", "bench/clock.spice", "bench/calibrator.spice")]
+    return "\n".join(f".include {path}" for path in files)
+
+
+def transient_deck(header, netlist, library, supply):
+    return f"""calibration: whole circuit from power-up, scaled arm, calibrator in d_cosim
+{includes(header, netlist)}
+.option num_threads=1
+
+* supply ramp, reference and reset
+Vdd vdd 0 PWL(0 0 1u {{vdd}})
+Vload vload 0 PWL(0 0 1u {{vdd}})
+Xref iref diaxtal_reference_ramp
+Vrst rst_src 0 PWL(0 0 {RESET_RELEASE_S:g} 0 {RESET_RELEASE_S + 5e-9:g} {{vdd}})
+Rrst rst_src rst_n 1k
+Crst rst_n 0 10f
+
+* low-frequency clock and calibration logic
+Xclk clk vdd 0 diaxtal_clock
+Xcal clk rst_n above code4 code3 code2 code1 code0 done fail vdd 0 diaxtal_calibrator_cosim_inst
++ wait_log2={WAIT_LOG2} library="{library}"
+
+* macro, with its output load on a supply of its own
+Xcore xt xtb iref code4 code3 code2 code1 code0 above clk_out vdd 0 diaxtal_core
+Xload clk_out 0 0 vload vload clk_load sky130_fd_sc_hd__clkbuf_4
+Cwire clk_out 0 50f
+
+* pins and scaled crystal
+Xpin1 xt board_xt diaxtal_pin
+Xpin2 xtb board_xtb diaxtal_pin
+Xq board_xt board_xtb diaxtal_crystal_scaled
+
+.save v(xt) v(above) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)
+.control
+set wr_singlescale
+set wr_vecnames
+stop when v(done) > {supply / 2:g}
+tran 0.5n {SEARCH_LIMIT_S:g} 0 1n uic
+let t_done = time[length(time) - 1]
+let t_end = t_done + {WAIT_S:g}
+delete all
+stop when time > $&t_end
+resume
+let idd = -i(vdd)
+let vsupply = v(vdd)
+wrdata calibration.dat v(xt) v(above) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) idd vsupply
+.endc
+.end
+"""
+
+
+def ac_deck(header, netlist, code):
+    return f"""calibration: negative resistance at the locked code, real crystal
+.include {header}
+.include {netlist}
+.option num_threads=1
+.param code={code} c0={crystal.arm("real")["C0"]:g}
+.include {ROOT / "bench/margin_fixture.spice"}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+ac lin 801 11.96e6 11.99e6
+let zr = real(v(board_xt) - v(board_xtb))
+let zi = imag(v(board_xt) - v(board_xtb))
+wrdata margin.dat zr zi
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(text)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=open(log, "w"),
+                            stderr=subprocess.STDOUT)
+    output = log.read_text()
+    bad = [line for line in output.splitlines() if line.lower().startswith("error") or "failed!" in line]
+    if result.returncode != 0 or bad:
+        raise waveform.MeasureError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def transient_figures(table):
+    t = waveform.column(table, "time")
+    supply = waveform.column(table, "vsupply")[-1]
+    high = supply / 2
+    done = waveform.column(table, "v(done)")
+    fail = waveform.column(table, "v(fail)")
+    raised = waveform.crossings(t, done, high, 1)
+    if len(raised) != 1 or done[-1] < high:
+        raise waveform.MeasureError(f"done rose {len(raised)} times and ends at {done[-1]:.3g} V")
+    t_done = raised[0]
+    if t[-1] - t_done < 0.9 * WAIT_S:
+        raise waveform.MeasureError(f"record ends {1e6 * (t[-1] - t_done):.1f} us after done, short of one wait")
+    code = 0
+    for name in CODE_BITS:
+        _, bit = waveform.window(t, waveform.column(table, f"v({name})"), t_done, t[-1])
+        if bit.min() < high < bit.max():
+            raise waveform.MeasureError(f"{name} moves after done")
+        code = 2 * code + int(bit[-1] > high)
+    start, stop = t[-1] - 10e-6, t[-1]
+    t_xt, xt = waveform.window(t, waveform.column(table, "v(xt)"), start, stop)
+    _, idd = waveform.window(t, waveform.column(table, "idd"), start, stop)
+    times, envelope = waveform.cycle_peak_to_peak(t_xt, xt, 1.0 / F_NOMINAL)
+    f_xt = waveform.frequency(t_xt, xt, float(xt.mean()))
+    return [
+        ("done", float(fail[-1] < high)),
+        ("code", float(code)),
+        ("vpp", float(envelope.mean())),
+        ("idd_ua", 1e6 * float(idd.mean())),
+        ("freq_error_pct", 100.0 * abs(f_xt - F_NOMINAL) / F_NOMINAL),
+        ("t_done_us", 1e6 * t_done),
+    ]
+
+
+def margin_figure(table):
+    arm = crystal.arm("real")
+    _, value = waveform.loop_margin(waveform.column(table, "frequency"), waveform.column(table, "zr"),
+                                    waveform.column(table, "zi"), arm["Lk"], arm["Ck"], arm["Rk"])
+    return value
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def main():
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        supply = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        print(f"calibration: {missing} is not set", file=sys.stderr)
+        return 2
+    library = ROOT / "build" / "cosim" / "diaxtal_calibrator_cosim.so"
+    try:
+        if not library.is_file():
+            raise waveform.MeasureError(f"{library} is missing (make cosim)")
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        run_ngspice(folder, "transient", transient_deck(header, netlist, library, supply))
+        figures = transient_figures(waveform.read_table(folder / "calibration.dat"))
+        code = int(dict(figures)["code"])
+        run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
+        figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
+    except waveform.MeasureError as error:
+        print(f"calibration: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

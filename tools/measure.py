@@ -1,0 +1,143 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# measure.py    post-processing of the bench decks
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from tools.diaxtal import crystal, waveform  # noqa: E402
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise waveform.MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def margin(folder, name):
+    table = waveform.read_table(folder / "margin.dat")
+    f = waveform.column(table, "frequency")
+    arm = crystal.arm(name)
+    f0, value = waveform.loop_margin(f, waveform.column(table, "zr"), waveform.column(table, "zi"),
+                                     arm["Lk"], arm["Ck"], arm["Rk"])
+    return [("margin_max", value), ("f_loop_mhz", f0 / 1e6)]
+
+
+def stability(folder, loops=("amplifier",)):
+    lines = []
+    for loop in loops:
+        table = waveform.read_table(folder / f"stability_{loop}.dat")
+        value = waveform.phase_margin_deg(waveform.column(table, "frequency"), waveform.column(table, "tr"),
+                                          waveform.column(table, "ti"))
+        lines.append(("phase_margin_deg", value))
+    return lines
+
+
+F_NOMINAL = 12.0e6
+
+
+def startup(folder):
+    table = waveform.read_table(folder / "startup.dat")
+    t = waveform.column(table, "time")
+    xt = waveform.column(table, "v(xt)")
+    supply = waveform.column(table, "vsupply")[-1]
+    end = t[-1]
+    tail = end - 5e-6
+    times, envelope = waveform.cycle_peak_to_peak(t, xt, 1.0 / F_NOMINAL)
+    _, xt_tail = waveform.window(t, xt, tail, end)
+    _, xtb_tail = waveform.window(t, waveform.column(table, "v(xtb)"), tail, end)
+    _, idac_tail = waveform.window(t, waveform.column(table, "idac"), tail, end)
+    _, idd_tail = waveform.window(t, waveform.column(table, "idd"), tail, end)
+    t_tail, xt_part = waveform.window(t, xt, tail, end)
+    f_xt = waveform.frequency(t_tail, xt_part, float(xt_tail.mean()))
+    clock = waveform.settled_toggle_time(t, waveform.column(table, "v(clk_out)"), supply / 2, 1.0 / f_xt)
+    return [
+        ("t_start_us", 1e6 * waveform.first_time_at_least(times, envelope, 0.5)),
+        ("t_clock_us", 1e6 * clock),
+        ("vpp_settled", float(xt_tail.max() - xt_tail.min())),
+        ("xtb_min_v", float(xtb_tail.min())),
+        ("dac_headroom_v", float(supply - idac_tail.max())),
+        ("f_xt_mhz", f_xt / 1e6),
+        ("idd_ua", 1e6 * float(idd_tail.mean())),
+    ]
+
+
+def dac(folder):
+    points = {}
+    for code in (1, 31):
+        table = waveform.read_table(folder / f"dac_{code}.op", min_rows=1)
+        points[code] = {name: waveform.column(table, name)[0] for name in ("idac_ua", "headroom", "xt_v")}
+    lsb = points[1]["idac_ua"]
+    if not lsb > 0:
+        raise waveform.MeasureError(f"code 1 gives {lsb:.3g} uA")
+    return [
+        ("lsb_ua", lsb),
+        ("full_scale_ua", points[31]["idac_ua"]),
+        ("full_scale_lsb", points[31]["idac_ua"] / lsb),
+        ("headroom_v", points[31]["headroom"]),
+        ("xt_dc_v", points[31]["xt_v"]),
+    ]
+
+
+PULLING_CODES = (8, 16, 31)
+PULLING_SUPPLIES = ("1.7", "1.9")
+PULLING_TEMPERATURES = ("-40", "27", "125")
+
+
+def pulling(folder):
+    arm = crystal.arm("real")
+    lines = []
+    for code in PULLING_CODES:
+        frequencies, gm = [], []
+        for supply in PULLING_SUPPLIES:
+            threshold = {}
+            for celsius in PULLING_TEMPERATURES:
+                stem = folder / f"pulling_{code}_{supply}_{celsius}"
+                point = waveform.read_table(Path(f"{stem}.op"), min_rows=1)
+                if abs(waveform.column(point, "vsupply")[0] - float(supply)) > 1e-6:
+                    raise waveform.MeasureError(f"{stem.name}: supply did not change to {supply} V")
+                threshold[celsius] = waveform.column(point, "vth")[0]
+                gm.append(waveform.column(point, "gm_us")[0])
+                table = waveform.read_table(Path(f"{stem}.dat"))
+                f0, _ = waveform.loop_margin(waveform.column(table, "frequency"), waveform.column(table, "zr"),
+                                             waveform.column(table, "zi"), arm["Lk"], arm["Ck"], arm["Rk"])
+                frequencies.append(f0)
+            if not threshold["-40"] - threshold["125"] > 0.05:
+                raise waveform.MeasureError(f"code {code}, {supply} V: threshold did not move with temperature")
+        lines.append(("shift_ppm", waveform.spread_ppm(frequencies)))
+        lines.append((f"gm_max_us_code{code}", max(gm)))
+        lines.append((f"gm_min_us_code{code}", min(gm)))
+    return lines
+
+
+BENCHES = {
+    "dac": dac,
+    "margin": lambda folder: margin(folder, "real"),
+    "margin20": lambda folder: margin(folder, "20mhz"),
+    "pulling": pulling,
+    "stability": stability,
+    "startup": startup,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](run_folder())
+    except (waveform.MeasureError, ValueError) as error:
+        print(f"measure {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
