@@ -12,10 +12,10 @@ XRfilt iref pbias vss sky130_fd_pr__res_high_po w=0.35 l=50
 Cw_pbias pbias vss 30f
 
 * nbias copy
-XMnsrc nb_d pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMnsrc nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * W/L 1 at 1 uA, gate near 0.6 V
 XMndio nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_nb nb_d vss 2f
+Cw_nb nbias vss 10f
 
 * segment 4, 16 units
 XU4a  s4 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6

@@ -33,17 +33,16 @@ set num_threads=1
 """
 
 
-def includes(header, netlist):
+def includes(header, netlist, *bench):
     cells = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / STANDARD_CELLS
-    files = [header, netlist, cells] + [ROOT / name for name in (
-        "netlist/diaxtal_core.spice", "bench/crystal.spice", "bench/pins.spice",
-        "bench/reference.spice", "bench/clock.spice", "bench/calibrator.spice")]
+    files = [header, netlist, cells] + [ROOT / name for name in bench]
     return "\n".join(f".include {path}" for path in files)
 
 
 def transient_deck(header, netlist, library, supply):
     return f"""calibration: whole circuit from power-up, scaled arm, calibrator in d_cosim
-{includes(header, netlist)}
+{includes(header, netlist, "netlist/diaxtal_core.spice", "bench/crystal.spice", "bench/pins.spice",
+          "bench/reference.spice", "bench/clock.spice", "bench/calibrator.spice")}
 .option num_threads=1
 
 * supply ramp, reference and reset
@@ -90,11 +89,9 @@ wrdata calibration.dat v(xt) v(above) v(done) v(fail) v(code4) v(code3) v(code2)
 
 def ac_deck(header, netlist, code):
     return f"""calibration: negative resistance at the locked code, real crystal
-.include {header}
-.include {netlist}
 .option num_threads=1
 .param code={code} c0={crystal.arm("real")["C0"]:g}
-.include {ROOT / "bench/margin_fixture.spice"}
+{includes(header, netlist, "bench/margin_fixture.spice")}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -181,7 +178,7 @@ def main():
     try:
         if not library.is_file():
             raise waveform.MeasureError(f"{library} is missing (make cosim)")
-        (folder / ".spiceinit").write_text(SPICEINIT)
+        (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         run_ngspice(folder, "transient", transient_deck(header, netlist, library, supply))
         figures = transient_figures(waveform.read_table(folder / "calibration.dat"))
         code = int(dict(figures)["code"])

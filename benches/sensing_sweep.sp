@@ -1,0 +1,55 @@
+* sensing_sweep.sp    detector and comparator under a slow XT amplitude ramp
+.include bench/reference.spice
+.option num_threads=1
+
+* ----------------------------------------------------------------------------
+* Supplies and bias
+* ----------------------------------------------------------------------------
+
+Vdd  vdd     0 {vdd}
+Vdet vdd_det 0 {vdd}
+Vcmp vdd_cmp 0 {vdd}
+
+* DAC at code 10 (01010), its output into 50 kohm
+Xref iref diaxtal_reference
+Xdac iref 0 vdd 0 vdd 0 idac pbias nbias vdd 0 diaxtal_dac
+Rdac idac 0 50k
+
+* ----------------------------------------------------------------------------
+* XT drive
+* ----------------------------------------------------------------------------
+
+* 12 MHz about 0.37 V, amplitude ramped up from 5 us to 45 us and down again
+* to 85 us, 0.50 to 0.90 V peak to peak at XT after the source impedance.
+.param f_xt = 12e6
+.param vpp_lo = 0.518
+.param vpp_hi = 0.932
+Bsrc src 0 V = 0.37 + 0.5*(vpp_lo + (vpp_hi - vpp_lo)*max(0, min((time - 5u)/40u, (85u - time)/40u)))*sin(2*pi*f_xt*time)
+Rsrc src xt 200
+Cxt  xt  0  17.8p
+Camp xt  0  0.4p
+
+* ----------------------------------------------------------------------------
+* Sensing chain and its load
+* ----------------------------------------------------------------------------
+
+Xdet xt valley replica pbias nbias vdd_det 0 diaxtal_detector
+Xcmp valley replica above pbias nbias vdd_cmp 0 diaxtal_comparator
+Cw_above above 0 10f
+Xbuf above 0 0 vdd vdd buf_out sky130_fd_sc_hd__buf_1
+Cbuf buf_out 0 5f
+
+.save v(vdd) v(xt) v(valley) v(replica) v(above) i(vdet) i(vcmp)
+.save @m.xdet.xmvsrc.msky130_fd_pr__pfet_01v8[id] @m.xdet.xmrsrc.msky130_fd_pr__pfet_01v8[id]
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 85u 0 1n
+let i_valley = @m.xdet.xmvsrc.msky130_fd_pr__pfet_01v8[id]
+let i_replica = @m.xdet.xmrsrc.msky130_fd_pr__pfet_01v8[id]
+let idd_det = -i(vdet)
+let idd_cmp = -i(vcmp)
+wrdata sensing_sweep.dat v(vdd) v(xt) v(valley) v(replica) v(above) idd_det idd_cmp i_valley i_replica
+.endc
+.end

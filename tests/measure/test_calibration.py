@@ -1,0 +1,77 @@
+# ----------------------------------------------------------------------------
+# test_calibration.py    figures of the whole-circuit calibration run
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from tools import calibration
+from tools.diaxtal import waveform
+
+
+def record(code=11, vpp=0.7, idd=40e-6, frequency=12.06e6, done_at=300e-6, end=None, fail=False,
+           supply=1.8, step=1e-9):
+    end = done_at + 34e-6 if end is None else end
+    t = np.arange(0, end, step)
+    table = {"time": t, "vsupply": np.full_like(t, supply), "idd": np.full_like(t, idd)}
+    table["v(xt)"] = 0.4 + vpp / 2 * np.sin(2 * np.pi * frequency * t)
+    table["v(done)"] = np.where(t > done_at, supply, 0.0)
+    table["v(fail)"] = np.full_like(t, supply if fail else 0.0)
+    for bit, name in enumerate(calibration.CODE_BITS):
+        level = supply * ((code >> (4 - bit)) & 1)
+        table[f"v({name})"] = np.full_like(t, level)
+    return table
+
+
+def figures(table):
+    return dict(calibration.transient_figures(table))
+
+
+def test_known_record():
+    result = figures(record())
+    assert result["done"] == 1.0
+    assert result["code"] == 11
+    assert result["vpp"] == pytest.approx(0.7, rel=0.01)
+    assert result["idd_ua"] == pytest.approx(40.0)
+    assert result["freq_error_pct"] == pytest.approx(0.5, abs=0.01)
+    assert result["t_done_us"] == pytest.approx(300.0, abs=0.01)
+
+
+def test_code_bit_order():
+    assert figures(record(code=16))["code"] == 16
+    assert figures(record(code=1))["code"] == 1
+
+
+def test_frequency_error_both_sides():
+    low = figures(record(frequency=11.94e6))["freq_error_pct"]
+    high = figures(record(frequency=12.06e6))["freq_error_pct"]
+    assert low == pytest.approx(0.5, abs=0.01) and high == pytest.approx(0.5, abs=0.01)
+
+
+def test_fail_is_not_done():
+    assert figures(record(fail=True))["done"] == 0.0
+
+
+def test_no_done_is_an_error():
+    with pytest.raises(waveform.MeasureError):
+        figures(record(done_at=1.0, end=100e-6))
+
+
+def test_short_record_is_an_error():
+    with pytest.raises(waveform.MeasureError):
+        figures(record(end=310e-6))
+
+
+def test_code_moving_after_done_is_an_error():
+    table = record(code=11)
+    t = table["time"]
+    table["v(code0)"] = np.where(t > 320e-6, 0.0, 1.8)
+    with pytest.raises(waveform.MeasureError):
+        figures(table)
+
+
+def test_dead_oscillator_is_an_error():
+    table = record()
+    table["v(xt)"] = np.full_like(table["time"], 0.4)
+    with pytest.raises(waveform.MeasureError):
+        figures(table)

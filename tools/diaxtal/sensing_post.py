@@ -1,0 +1,142 @@
+# ----------------------------------------------------------------------------
+# sensing_post.py    figures from the sensing benches' data
+# ----------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from tools.diaxtal import sensing as s                      # noqa: E402
+from tools.diaxtal.waveform import MeasureError, column, cycle_peak_to_peak, read_table, window  # noqa: E402
+
+PERIOD      = 1 / 12e6
+RAMP_START  = 5e-6
+RAMP_TURN   = 45e-6
+RAMP_STOP   = 85e-6
+STEP_TIME   = 10e-6
+TOLERANCE   = 5e-3
+FINAL_SPAN  = 2e-6
+RATE_FAST   = 3e3
+RATE_SLOW   = 0.5e3
+
+
+def emit(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def table(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return read_table(Path(folder) / name)
+
+
+def supply_of(data):
+    return float(np.median(column(data, "v(vdd)")))
+
+
+# ----------------------------------------------------------------------------
+# Amplitude ramp
+# ----------------------------------------------------------------------------
+
+def sweep():
+    data = table("sensing_sweep.dat")
+    t = column(data, "time")
+    xt = column(data, "v(xt)")
+    valley = column(data, "v(valley)")
+    replica = column(data, "v(replica)")
+    above = column(data, "v(above)")
+    supply = supply_of(data)
+
+    start_flag = s.mean_between(t, above, RAMP_START - 1e-6, RAMP_START)
+    if start_flag > 0.1 * supply:
+        raise MeasureError(f"above is {start_flag:.3g} V before the ramp, not low")
+    trip_up, when_up = s.trip_amplitude(t, xt, above, supply, PERIOD, RAMP_START, RAMP_TURN, 1)
+    trip_down, when_down = s.trip_amplitude(t, xt, above, supply, PERIOD, RAMP_TURN, RAMP_STOP, -1)
+
+    before = (when_up - 1e-6, when_up)
+    quiet_low = (RAMP_START - 2e-6, RAMP_START)
+    quiet_high = (RAMP_TURN - 2e-6, RAMP_TURN)
+    valley_v = s.mean_between(t, valley, *before)
+    replica_v = s.mean_between(t, replica, *before)
+    times, replica_ripple = cycle_peak_to_peak(t, replica, PERIOD)
+    _, valley_ripple = cycle_peak_to_peak(t, valley, PERIOD)
+    at_trip = np.argmin(np.abs(times - when_up))
+
+    emit("trip_vpp", trip_up)
+    emit("trip_down_vpp", trip_down)
+    emit("hysteresis_pct", 100 * (trip_up - trip_down) / trip_up)
+    emit("trip_us", when_up * 1e6)
+    emit("valley_v", valley_v)
+    emit("replica_v", replica_v)
+    emit("difference_v", replica_v - valley_v)
+    emit("headroom_v", supply - float(np.max(window(t, replica, *before)[1])))
+    emit("replica_ripple_mv", 1e3 * replica_ripple[at_trip])
+    emit("valley_ripple_mv", 1e3 * valley_ripple[at_trip])
+    emit("i_valley_ua", 1e6 * s.mean_between(t, column(data, "i_valley"), *before))
+    emit("i_replica_ua", 1e6 * s.mean_between(t, column(data, "i_replica"), *before))
+    emit("idd_det_ua", 1e6 * s.mean_between(t, column(data, "idd_det"), *before))
+
+    # The last microsecond before the edge holds the crossover current of the
+    # first inverter, so the comparator is read in both quiet states instead.
+    idd_low = s.mean_between(t, column(data, "idd_cmp"), *quiet_low)
+    idd_high = s.mean_between(t, column(data, "idd_cmp"), *quiet_high)
+    emit("idd_cmp_low_ua", 1e6 * idd_low)
+    emit("idd_cmp_high_ua", 1e6 * idd_high)
+    emit("idd_cmp_ua", 1e6 * max(idd_low, idd_high))
+
+
+# ----------------------------------------------------------------------------
+# Code step
+# ----------------------------------------------------------------------------
+
+def step():
+    data = table("sensing_step.dat")
+    t = column(data, "time")
+    signals = {"valley": column(data, "v(valley)"), "replica": column(data, "v(replica)")}
+    lag, _, lags = s.tracking_lag(t, signals, PERIOD, STEP_TIME, TOLERANCE, FINAL_SPAN)
+    emit("lag_us", lag * 1e6)
+    emit("lag_valley_us", lags["valley"] * 1e6)
+    emit("lag_replica_us", lags["replica"] * 1e6)
+
+
+# ----------------------------------------------------------------------------
+# Common mode
+# ----------------------------------------------------------------------------
+
+def common():
+    spans = []
+    for name, expect_high in (("comparator_cm_high.dat", True), ("comparator_cm_low.dat", False)):
+        data = table(name)
+        supply = supply_of(data)
+        mid = 0.5 * (column(data, "v(replica)") + column(data, "v(valley)"))
+        spans.append(s.resolved_span(mid, column(data, "v(above)"), supply, expect_high))
+    low, high = s.common_range(spans)
+    emit("cm_low_v", low)
+    emit("cm_high_v", high)
+
+    hysteresis = {}
+    for name in ("fast", "slow"):
+        data = table(f"comparator_{name}.dat")
+        t = column(data, "time")
+        difference = column(data, "v(replica)") - column(data, "v(valley)")
+        rise, fall = s.ramp_trips(t, difference, column(data, "v(above)"), supply_of(data), t[-1] / 2)
+        hysteresis[name] = rise - fall
+        emit(f"trip_{name}_v", rise)
+    emit("hysteresis_fast_mv", 1e3 * hysteresis["fast"])
+    emit("hysteresis_slow_mv", 1e3 * hysteresis["slow"])
+    static = s.static_hysteresis(hysteresis["fast"], RATE_FAST, hysteresis["slow"], RATE_SLOW)
+    emit("static_hysteresis_mv", 1e3 * static)
+
+
+if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("sweep", "step", "common"):
+        sys.exit("usage: sensing_post.py sweep|step|common")
+    try:
+        {"sweep": sweep, "step": step, "common": common}[sys.argv[1]]()
+    except MeasureError as error:
+        sys.exit(f"sensing_post: {error}")
