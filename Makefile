@@ -32,10 +32,10 @@ check-kit:
 # Benches
 # ----------------------------------------------------------------------------
 
-sim: check-kit cosim
+sim: deps check-kit cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)_$(CORNER)
 
-calibrate: check-kit cosim
+calibrate: deps check-kit cosim
 	signoff sim $(CONFIG) calibration --corner tt --out $(BUILD)/sim/calibration_tt
 
 # ----------------------------------------------------------------------------
@@ -47,7 +47,7 @@ test: deps check-kit test-measure logic-test
 test-measure: deps
 	$(PYTHON) -m pytest -q tests/measure
 
-signoff: check-kit cosim
+signoff: deps check-kit cosim
 	signoff run $(CONFIG)
 
 clean:

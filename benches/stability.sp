@@ -32,13 +32,42 @@ Xpin1 xt board_xt diaxtal_pin
 Xpin2 xtb board_xtb diaxtal_pin
 Xc0 board_xt board_xtb diaxtal_crystal_open
 
+* ----------------------------------------------------------------------------
+* Squarer replica loop, opened between trip and gate
+* ----------------------------------------------------------------------------
+
+* bias from a DAC of its own at code 10, XT held at its mean
+Xsref sref diaxtal_reference
+Xsdac sref 0 vdd 0 vdd 0 sidac spbias snbias vdd 0 diaxtal_dac
+Rsidac sidac 0 130k
+Vsxt sxt_src 0 0.45
+Rsxt sxt_src sboard 100
+Xspin sxt sboard diaxtal_pin
+Csamp sxt 0 0.4p
+
+* The inductor closes the loop at DC and opens it above 1 Hz. The test
+* signal reaches the replica gate through the capacitor.
+Xscore sxt sclk sgate strip spbias snbias vdd 0 diaxtal_squarer_core
+Lsbreak strip sgate 1e9
+Csinj sgate sinj 1
+Vsinj sinj 0 dc 0 ac 1
+Xsload sclk 0 0 vdd vdd sclk_load sky130_fd_sc_hd__clkbuf_4
+Cswire sclk 0 50f
+
 .control
 set wr_singlescale
 set wr_vecnames
 op
+alter vsinj ac = 0
 ac dec 40 10 1e9
 let tr = real(-v(xt) / v(xt_gate))
 let ti = imag(-v(xt) / v(xt_gate))
 wrdata stability_amplifier.dat tr ti
+alter vinj ac = 0
+alter vsinj ac = 1
+ac dec 40 10 10e9
+let tr = real(-v(strip) / v(sgate))
+let ti = imag(-v(strip) / v(sgate))
+wrdata stability_squarer.dat tr ti
 .endc
 .end

@@ -18,7 +18,7 @@ WAIT_LOG2 = 5
 CLOCK_HZ = 1.0e6
 WAIT_S = 2**WAIT_LOG2 / CLOCK_HZ
 RESET_RELEASE_S = 2e-6
-SEARCH_LIMIT_S = 800e-6
+SEARCH_LIMIT_S = 700e-6
 CODE_BITS = ("code4", "code3", "code2", "code1", "code0")
 STANDARD_CELLS = "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -73,6 +73,7 @@ Xq board_xt board_xtb diaxtal_crystal_scaled
 set wr_singlescale
 set wr_vecnames
 stop when v(done) > {supply / 2:g}
+stop when v(fail) > {supply / 2:g}
 tran 0.5n {SEARCH_LIMIT_S:g} 0 1n uic
 let t_done = time[length(time) - 1]
 let t_end = t_done + {WAIT_S:g}
@@ -128,6 +129,8 @@ def transient_figures(table):
     done = waveform.column(table, "v(done)")
     fail = waveform.column(table, "v(fail)")
     raised = waveform.crossings(t, done, high, 1)
+    if len(raised) == 0 and fail[-1] > high:
+        return [("done", 0.0), ("t_fail_us", 1e6 * float(waveform.crossings(t, fail, high, 1)[0]))]
     if len(raised) != 1 or done[-1] < high:
         raise waveform.MeasureError(f"done rose {len(raised)} times and ends at {done[-1]:.3g} V")
     t_done = raised[0]
@@ -181,9 +184,10 @@ def main():
         (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
         run_ngspice(folder, "transient", transient_deck(header, netlist, library, supply))
         figures = transient_figures(waveform.read_table(folder / "calibration.dat"))
-        code = int(dict(figures)["code"])
-        run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
-        figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
+        if dict(figures)["done"] == 1.0:
+            code = int(dict(figures)["code"])
+            run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
+            figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
     except waveform.MeasureError as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1

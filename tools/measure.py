@@ -28,7 +28,7 @@ def margin(folder, name):
     return [("margin_max", value), ("f_loop_mhz", f0 / 1e6)]
 
 
-def stability(folder, loops=("amplifier",)):
+def stability(folder, loops=("amplifier", "squarer")):
     lines = []
     for loop in loops:
         table = waveform.read_table(folder / f"stability_{loop}.dat")

@@ -52,6 +52,14 @@ def test_fail_is_not_done():
     assert figures(record(fail=True))["done"] == 0.0
 
 
+def test_fail_without_done():
+    table = record(done_at=1.0, end=200e-6)
+    table["v(fail)"] = np.where(table["time"] > 150e-6, 1.8, 0.0)
+    result = figures(table)
+    assert result["done"] == 0.0 and result["t_fail_us"] == pytest.approx(150.0, abs=0.01)
+    assert "vpp" not in result
+
+
 def test_no_done_is_an_error():
     with pytest.raises(waveform.MeasureError):
         figures(record(done_at=1.0, end=100e-6))

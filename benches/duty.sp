@@ -1,0 +1,66 @@
+Squarer duty cycle from a 12 MHz sine at XT
+* ----------------------------------------------------------------------------
+* duty.sp    squarer duty cycle at 12 MHz
+* ----------------------------------------------------------------------------
+
+.include bench/pins.spice
+.include bench/reference.spice
+.option num_threads=1
+* Tight truncation control puts enough points on the clk_out edges that a
+* 1 ns step gives the duty cycle of a 0.1 ns one within 0.01 %, in a fifth
+* of the time.
+.option trtol=1
+
+* ----------------------------------------------------------------------------
+* Conditions
+* ----------------------------------------------------------------------------
+
+.param vpp      = 0.5
+.param fxt      = 12e6
+* The deck starts from its operating point, so only the onset of the sine
+* moves the input mean, by about 3 mV. It decays with the coupling time
+* constant (2.5 Mohm and 1.0 pF, 3.3 us at ss_cold), so three of them pass
+* before the window opens and leave under 0.2 mV.
+.param tsettle  = 10u
+.param twindow  = 3u
+.param tstop    = {tsettle + twindow}
+.csparam tsettle = {tsettle}
+.csparam tstop   = {tstop}
+
+* supplies, squarer on its own ammeter
+Vdd    vdd    0      {vdd}
+Vsq    vdd    vdd_sq 0
+
+* bias from the DAC at code 10, idac near the amplifier's source voltage
+Xref   iref   diaxtal_reference
+Xdac   iref 0 vdd 0 vdd 0 idac pbias nbias vdd 0 diaxtal_dac
+Ridac  idac   0      130k
+
+* sine through its source resistance and the pin network
+Vsrc   src    0      SIN(0.45 {vpp/2} {fxt})
+Rsrc   src    board  100
+Xpin   xt     board  diaxtal_pin
+* amplifier gate load on XT
+Camp   xt     0      0.4p
+
+* ----------------------------------------------------------------------------
+* Squarer and its load
+* ----------------------------------------------------------------------------
+
+Xsq    xt clk pbias nbias vdd_sq 0 diaxtal_squarer
+Xload  clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
+Cwire  clk    0      50f
+
+.save v(xt) v(clk) v(xsq.xcore.in) v(xsq.trip) v(pbias) v(nbias) i(vsq)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n $&tstop $&tsettle
+let in    = v(xsq.xcore.in)
+let trip  = v(xsq.trip)
+let idd   = i(vsq)
+wrdata duty.dat v(xt) v(clk) in trip v(pbias) v(nbias) idd
+.endc
+
+.end

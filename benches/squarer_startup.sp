@@ -1,0 +1,50 @@
+Squarer clock start from a supply ramp
+* ----------------------------------------------------------------------------
+* squarer_startup.sp    clock start after power-up
+* ----------------------------------------------------------------------------
+
+.include bench/pins.spice
+.include bench/reference.spice
+.option num_threads=1
+.option trtol=1
+
+* ----------------------------------------------------------------------------
+* Conditions
+* ----------------------------------------------------------------------------
+
+.param fxt = 12e6
+
+* supply and reference ramp together over 1 us
+Vdd    vdd    0      PWL(0 0 1u {vdd})
+Xref   iref   diaxtal_reference_ramp
+
+* bias from the DAC at code 31, the start-up code
+Xdac   iref vdd vdd vdd vdd vdd idac pbias nbias vdd 0 diaxtal_dac
+Ridac  idac   0      40k
+
+* 0.5 V peak to peak at XT from the start
+Vsrc   src    0      SIN(0.45 0.25 {fxt})
+Rsrc   src    board  100
+Xpin   xt     board  diaxtal_pin
+Camp   xt     0      0.4p
+
+* ----------------------------------------------------------------------------
+* Squarer and its load
+* ----------------------------------------------------------------------------
+
+Xsq    xt clk pbias nbias vdd 0 diaxtal_squarer
+Xload  clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
+Cwire  clk    0      50f
+
+.save v(clk) v(xsq.xcore.in) v(xsq.trip) v(vdd)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1n 25u 0 uic
+let in   = v(xsq.xcore.in)
+let trip = v(xsq.trip)
+wrdata startup.dat v(clk) in trip v(vdd)
+.endc
+
+.end

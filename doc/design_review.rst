@@ -1,0 +1,184 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    failing cases found in the plan and their cover
+.. ----------------------------------------------------------------------------
+
+=====================
+diaxtal design review
+=====================
+
+1. Method
+=========
+
+The plan was read by reviewers who had only the specification and the plan.
+They worked concrete cases through it by hand and reported faults that they
+could show. The plan was fixed before design work started (cases R1 to R11).
+A second reading of the plan gave cases S1 to S3, which were then checked by
+simulation. Changes made while the leaves were designed were read once more
+in the same way (cases C1 onwards).
+
+Severity is high where a locked row or the main function fails, and medium
+where margin is lost. Figures are from the schematic by ``signoff sim`` or
+``signoff run`` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C)
+and ff_hot (ff, 1.9 V, 125 C), unless a run names another corner. Runs named
+``outside CI`` were made once with the extra corners ss_hot (ss, 1.7 V,
+125 C), ff_hot_low (ff, 1.7 V, 125 C) and ss_cold_low (ss, 1.7 V, -40 C,
+low resistors and capacitors).
+
+2. Cases from the first reading
+===============================
+
+The cases of the first reading are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - R1
+     - XT rests near 0.47 V, so NMOS followers on XT and its replica sit
+       near 0 V with no room for their sinks.
+     - high
+     - PMOS followers in their own wells, valley detection, NMOS pair in
+       the comparator.
+     - Bench ``sensing`` at every corner. Valley and replica outputs at the
+       trip 0.904 and 1.134 V (tt), 1.076 and 1.322 V (ss_cold), 0.676 and
+       0.892 V (ff_hot), follower currents 0.60 to 0.63 uA.
+   * - R2
+     - The XT mean moves at every trial, so a replica from the idle bias or
+       a slow filter misreads a trial, and the valley can rise faster than
+       the planned pull-up.
+     - high
+     - Replica gate fed through 0.95 Mohm and 1.57 pF (1.5 us). Pull-up of
+       0.6 uA into 1.57 pF (0.38 V/us).
+     - Bench ``tracking`` at every corner, a step of 0.72 to 0.65 V peak to
+       peak with the mean 0.37 to 0.35 V. Replica settles within 5 mV in
+       2.75 us (tt), 3.17 us (ss_cold), 2.42 us (ff_hot), valley in 0.50 to
+       0.58 us, against a wait of 32 us.
+   * - R3
+     - A wait of 16 cycles decides before the envelope settles and keeps a
+       code one too low.
+     - high
+     - Wait of 2^5 cycles at 1 MHz (6 tau0 of the scaled arm), check wait
+       after the LSB with a raise by one code.
+     - Logic testbench cases ``lock_code_8``, ``lock_code_16`` and
+       ``lock_code_17`` (threshold 0.1 LSB above the amplitude of the code
+       below) pass. Whole circuit: bench ``calibration`` (vpp at each
+       corner, see the README).
+   * - R4
+     - The offset current drawn from the replica node collapses a PMOS
+       follower, and a valley follower reads short by 60 to 89 mV.
+     - high
+     - Comparator takes valley and replica on gates only. Its offset
+       resistor joins the sources of its own input pair, so the offset
+       current never reaches the detector. The resistor (205 kohm) was set
+       with the measured conduction error of about 0.12 V.
+     - Bench ``sensing`` at every corner. Trip 0.703 V (tt), 0.703 V
+       (ss_cold), 0.687 V (ff_hot) peak to peak, follower currents equal
+       within 1 % on both sides of the trip.
+   * - R5
+     - An empty hold capacitor reads as a large amplitude after power-up, so
+       an edge-based start-up check passes with a dead crystal.
+     - medium
+     - Start-up uses the trial rule (above high on the last four cycles of
+       a wait).
+     - Logic testbench case ``startup_pulse_without_oscillation`` passes
+       (fail at the end of the fourth wait). Bench ``calibration`` starts
+       from a supply ramp with reset released at 2 us.
+   * - R6
+     - In class C the XT mean was expected to fall by nearly the amplitude,
+       so a weak-inversion NMOS would top out below the threshold.
+     - high
+     - NMOS of W/L 40 at L 1 in moderate inversion, 31 uA full scale.
+     - Bench ``startup`` at every corner, code 31. Settled swing 1.24 V
+       (tt), 1.43 V (ss_cold), 1.17 V (ff_hot), 1.32 V at ss_hot and 1.21 V
+       at ff_hot_low (outside CI), against 0.84 V needed (row
+       ``swing_code31``). The XT mean stays at 0.46 to 0.53 V. The lowest
+       XTB is -0.046, -0.057 and -0.044 V, so the plan's line of XTB above
+       0.05 V is not met (row ``xtb_valley``, pending). The NMOS drain is
+       then 50 mV below its body, far from junction conduction.
+   * - R7
+     - A PMOS pair on inputs shifted to 0.95 V needs 1.83 V of supply at
+       ss_cold.
+     - medium
+     - NMOS input pair.
+     - Bench ``common_mode``. Resolves from 0.80 V (ss_cold) and 0.64 V
+       (ff_hot) up to 1.6 V, the end of the sweep. In use the valley input
+       sits at 1.08 V (ss_cold) and 0.68 V (ff_hot).
+   * - R8
+     - At ss and -40 C the thresholds of a stacked inverter leave the DAC
+       too little headroom, and code 31 delivers far less than 31 uA.
+     - high
+     - Amplifier PMOS at L 0.15, the lowest threshold of pfet_01v8, in its
+       own well. DAC units W/L 4 at L 2.
+     - Bench ``dac``, code 31 into the amplifier. 30.8 LSB (tt), 30.9 LSB
+       (ff_hot), 30.8 LSB at ss_hot (outside CI), but 26.5 LSB at ss_cold
+       with 77 mV between the DAC node and the supply. Still open (row
+       ``dac_full_scale``, pending). The margin at ss_cold is not limited
+       by it (bench ``margin``, 15.4 at code 31).
+   * - R9
+     - A bypass capacitor on the PMOS source doubles gm at code 31 and
+       moves the loop reactance by 11.6 ppm.
+     - high
+     - No bypass capacitor. Pulling line of at most 0.8 mS at code 31.
+     - Bench ``pulling``, codes 8, 16 and 31 over -40, 27, 125 C and 1.7,
+       1.9 V. Highest gm 645 uS at code 31. Shift 0.46 to 2.98 ppm at tt.
+   * - R10
+     - The CPU time of CI was 142 CPU-minutes before the analog
+       configurations.
+     - medium
+     - One long transient for each corner, in the calibration bench.
+     - CPU time of every bench from the CI run, recorded in the README.
+   * - R11
+     - At code 8 one LSB is 12.5 % of the amplitude, so a model one code
+       high is 15 % off.
+     - medium
+     - Threshold near 0.70 V so the lock sits near codes 8 to 14.
+     - Bench ``calibration`` locks on code 11 at tt. The model is not built
+       yet, so its comparison is on the pending list.
+
+3. Cases from the second reading
+================================
+
+The cases of the second reading are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - S1
+     - A squarer biased from its own output drifts towards the output's
+       mean once it switches, to 44 % duty at ss_cold and 31 % at ff_hot,
+       and a 3 us bench measures before the drift.
+     - high
+     - The input is biased through 2.5 Mohm from a matched replica stage
+       that never switches. The duty bench waits 10 us (three coupling time
+       constants) and prints the drift of the input mean over its window.
+     - Bench ``duty``. 48.1 to 50.2 % at 0.5 and 1.0 V peak to peak over
+       the corners, input drift under 0.1 mV (row ``duty_settled``).
+   * - S2
+     - The swing line cannot close at ff_hot, and the planned fallback to a
+       PMOS gain device would clip both followers at the supply.
+     - high
+     - None needed. The premise does not hold for this design, because the
+       XT mean does not fall by the amplitude. The NMOS gain device is
+       kept and the fallback is not used.
+     - Bench ``startup`` at ff_hot: 1.17 V peak to peak with the XT mean at
+       0.46 V (see R6).
+   * - S3
+     - The squarer's start-up is never shown, so a late or missing clock
+       passes every row.
+     - medium
+     - The coupling and bias time constant is 2.5 us. The start-up benches
+       report the time until clk_out toggles steadily at the XT frequency.
+     - Bench ``startup`` (row ``clock_start``) and bench
+       ``squarer_startup`` (row ``squarer_clock_start``), at every corner.
+       8.6 us (tt), 9.3 us (ss_cold), 8.1 us (ff_hot) in the whole circuit.

@@ -1,0 +1,79 @@
+* ----------------------------------------------------------------------------
+* diaxtal_squarer.spice    XT to output clock, replica biased
+* ----------------------------------------------------------------------------
+
+.subckt diaxtal_squarer xt clk_out pbias nbias vdd vss
+Xcore xt clk_out trip trip pbias nbias vdd vss diaxtal_squarer_core
+.ends
+
+* The replica loop is closed above, so a stability testbench can place the
+* core alone and open it between gate and trip.
+.subckt diaxtal_squarer_core xt clk_out gate trip pbias nbias vdd vss
+
+* coupling, 22.4 x 22.4, 1.0 pF
+* over ten times the input node, so 93 % of XT reaches the gate
+XCc xt in sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* bottom-plate estimate, drawn on the pin side where it does no harm
+Cw_plate xt vss 50f
+
+* bias resistor from the replica, 2.5 Mohm
+* 2.7 us with Cc: the clock runs within 8 us of power-up, and 12 MHz passes
+XRb trip in vss sky130_fd_pr__res_high_po w=0.35 l=2700
+
+* ----------------------------------------------------------------------------
+* Main stage
+* ----------------------------------------------------------------------------
+
+* local bias lines
+* The main stage switches rail to rail, so its load and every sink gate hang
+* on RC-filtered copies of pbias and nbias to keep the kicks off the shared
+* lines. 0.5 pF each, with 200 kohm (0.1 us) and 500 kohm (0.25 us).
+XRfp pbias pm vss sky130_fd_pr__res_high_po w=0.35 l=215
+XCfp pm    vdd    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XRfn nbias nm vss sky130_fd_pr__res_high_po w=0.35 l=540
+XCfn nm    vss    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+
+* gain device, trip set by its Vgs at the load current
+* W/L 4 at 4 uA, near weak inversion for the most gm; L 1 for matching
+XMn  out in sn vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* sink, 8 nbias units at W 32 L 4
+* Twice the load, so the falling edge slews at the 4 uA that is left and
+* matches the rising one. It stays in triode at the trip.
+XMs1 sn nm vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+XMs2 sn nm vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+
+* load, four pbias units, 4 uA
+XMp1 out pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMp2 out pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMp3 out pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMp4 out pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ----------------------------------------------------------------------------
+* Replica stage
+* ----------------------------------------------------------------------------
+
+* Half the main stage at its current density, so it sits at the main
+* stage's trip on 2 uA. Its output does not switch, so the input mean holds
+* at the trip whatever the duty cycle.
+XRn  trip gate rsn vss sky130_fd_pr__nfet_01v8 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* sink, 4 nbias units, twice the load as in the main stage
+XRs  rsn nm vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
+* load, two pbias units, 2 uA
+XRp1 trip pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XRp2 trip pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* ----------------------------------------------------------------------------
+* Output buffer
+* ----------------------------------------------------------------------------
+
+* smallest clock buffer, near 1.3 uA into a clkbuf_4 input and 50 fF
+Xbuf out vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
+
+* wire estimates
+Cw_in   in   vss 5f
+Cw_out  out  vss 5f
+Cw_trip trip vss 5f
+Cw_sn   sn   vss 2f
+Cw_rsn  rsn  vss 2f
+.ends
