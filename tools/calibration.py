@@ -191,8 +191,7 @@ def main():
     except waveform.MeasureError as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    waveform.print_figures(figures)
     return 0
 
 

@@ -134,8 +134,7 @@ def main(argv):
     except (waveform.MeasureError, ValueError) as error:
         print(f"measure {argv[1]}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures:
-        print(f"{name} = {value:.6g}")
+    waveform.print_figures(figures)
     return 0
 
 

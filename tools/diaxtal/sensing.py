@@ -4,7 +4,7 @@
 
 import numpy as np
 
-from tools.diaxtal.waveform import MeasureError, crossings, cycle_peak_to_peak, window
+from tools.diaxtal.waveform import MeasureError, crossings, cycle_peak_to_peak, per_period, window
 
 
 # ----------------------------------------------------------------------------
@@ -19,18 +19,7 @@ def mean_between(t, v, start, stop):
 
 def cycle_mean(t, v, period):
     """Time average over consecutive spans of one period, stamped at each span's end."""
-    if period <= 0:
-        raise MeasureError("period must be positive")
-    edges = np.arange(t[0], t[-1], period)
-    if len(edges) < 2:
-        raise MeasureError("record shorter than one period")
-    times, values = [], []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        keep = (t >= start) & (t <= stop)
-        if np.count_nonzero(keep) >= 2:
-            times.append(stop)
-            values.append(np.trapezoid(v[keep], t[keep]) / (t[keep][-1] - t[keep][0]))
-    return np.array(times), np.array(values)
+    return per_period(t, v, period, lambda part_t, part_v: np.trapezoid(part_v, part_t) / (part_t[-1] - part_t[0]))
 
 
 # ----------------------------------------------------------------------------

@@ -112,8 +112,7 @@ def main(argv):
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    waveform.print_figures(figures.items())
     return 0
 
 

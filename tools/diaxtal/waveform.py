@@ -96,8 +96,8 @@ def peak_to_peak(t, v, start, stop):
     return float(np.max(part) - np.min(part))
 
 
-def cycle_peak_to_peak(t, v, period):
-    """Envelope as peak to peak over consecutive spans of one period."""
+def per_period(t, v, period, reduce):
+    """reduce(t_part, v_part) over consecutive spans of one period, stamped at each span's end."""
     if period <= 0:
         raise MeasureError("period must be positive")
     edges = np.arange(t[0], t[-1], period)
@@ -106,11 +106,21 @@ def cycle_peak_to_peak(t, v, period):
     slot = np.searchsorted(edges, t, side="right") - 1
     times, values = [], []
     for k in range(len(edges) - 1):
-        part = v[slot == k]
-        if len(part) >= 2:
+        keep = slot == k
+        if np.count_nonzero(keep) >= 2:
             times.append(edges[k] + period)
-            values.append(np.max(part) - np.min(part))
+            values.append(reduce(t[keep], v[keep]))
     return np.array(times), np.array(values)
+
+
+def cycle_peak_to_peak(t, v, period):
+    """Envelope as peak to peak over consecutive spans of one period."""
+    return per_period(t, v, period, lambda _, part: np.max(part) - np.min(part))
+
+
+def print_figures(figures):
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
 
 
 def first_time_at_least(times, values, level):
