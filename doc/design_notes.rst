@@ -62,3 +62,64 @@ whose current ramps with the supply, and start from zero (``uic``).
 Braces are not evaluated in ``.control`` lines, so ``stop when v(done) >
 {vdd/2}`` compared against a node named ``vdd/2``. The calibration script
 writes the number into the deck.
+
+7. nbias left open
+==================
+
+The first DAC netlist drained its nbias copy into a node of its own, not into
+the NMOS diode, so nbias sat at 0 V and every nbias sink in the macro carried
+no current. The squarer was dead and the comparator had no tail. The copy now
+drains into nbias, and the diode carries 1 uA.
+
+8. Comparator level shift
+=========================
+
+The planned comparator put a follower of its own ahead of the offset resistor
+and then an NMOS pair, which stacks two gate-source voltages below inputs that
+sit near 0.9 to 1.3 V, and does not fit at 1.7 V. The offset resistor now
+joins the sources of the input pair, and the 2 uA tail hangs on the valley
+side, so the resistor carries 1 uA at balance and the trip is at
+replica - valley = I R. The input devices have their bodies on their own
+sources in an isolated p-well, because the 0.2 V between the sources would
+otherwise add about 0.3 I R of body effect.
+
+9. Valley follower conduction error
+===================================
+
+The valley follower read short by about 0.12 V against the 72 mV of the
+budget at tt. The offset resistor was set to 205 kohm rather than 280 kohm,
+which puts the trip at 0.703 V peak to peak at tt.
+
+10. Comparator glitch on the valley ripple
+==========================================
+
+The held valley carries a 21 mV sawtooth at 12 MHz. Near the falling trip at
+ff_hot it made ``above`` glitch twice (about 18 and 60 ns). A 0.5 Mohm and
+1 pF filter on the valley input inside the comparator removed the glitches.
+
+11. Hysteresis current
+======================
+
+Hysteresis fed into the fold node gave 17 mV, because the narrow pbias
+devices carried 61 nA rather than the 26 nA expected. The hysteresis current
+(about 0.12 uA) now goes into the replica-side source, where it moves the
+trip by n Ut ln of the current ratio, 2 to 5 mV.
+
+12. Squarer load and bias ripple
+================================
+
+A cascoded load spread the duty cycle over 47.9 to 53 % across the corners,
+and a full-size replica put the squarer at 7.3 uA, so both were dropped. The
+rail-to-rail output put 6 to 7 mV of ripple on pbias and 16 to 30 mV on
+nbias. Local RC filters (200 kohm and 0.5 pF on pbias, 500 kohm and 0.5 pF on
+nbias) bring that to under 1 mV and 2.5 mV.
+
+13. Duty bench settling
+=======================
+
+A duty bench that measures 3 us after its operating point reads before the
+coupled input has settled. The bench waits 10 us, three time constants of
+the 2.5 Mohm and 1 pF input, and prints the drift of the input mean over
+its window (row ``duty_settled``). The sign-off tool took the drift of
+0.02 mV as a figure lacking its prefix, so the bench lists it in
+``as_printed``.

@@ -66,8 +66,9 @@ The cases of the first reading are listed in the table below.
        after the LSB with a raise by one code.
      - Logic testbench cases ``lock_code_8``, ``lock_code_16`` and
        ``lock_code_17`` (threshold 0.1 LSB above the amplitude of the code
-       below) pass. Whole circuit: bench ``calibration`` (vpp at each
-       corner, see the README).
+       below) pass. Whole circuit: bench ``calibration`` locks on codes 11
+       (tt), 10 (ss_cold) and 12 (ff_hot) at 0.703, 0.685 and 0.695 V peak
+       to peak.
    * - R4
      - The offset current drawn from the replica node collapses a PMOS
        follower, and a valley follower reads short by 60 to 89 mV.
@@ -182,3 +183,114 @@ The cases of the second reading are listed in the table below.
      - Bench ``startup`` (row ``clock_start``) and bench
        ``squarer_startup`` (row ``squarer_clock_start``), at every corner.
        8.6 us (tt), 9.3 us (ss_cold), 8.1 us (ff_hot) in the whole circuit.
+
+4. Cases from the reading of the changes
+========================================
+
+The changes made while the leaves were designed (amplifier PMOS length,
+series DAC switches, the comparator's offset pair in place of a follower and
+shifted level, the squarer's replica bias, the calibration bench) were read
+by one reviewer with only the specification, the plan and a list of the
+changes. The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - C1
+     - At ss, -40 C with low resistors the trip is 0.569 V, and hysteresis
+       and the plan's spreads can take the lock down to about 0.51 V. The
+       opposite crossing (ff, 125 C, high resistors) may trip near 0.82 V
+       and put the valley input below the comparator's range.
+     - medium
+     - Not fixed yet. The crossings are run outside CI and recorded here.
+     - See section 5.
+   * - C2
+     - A search of 16 waits takes 545 us, near 28 minutes of CPU, and a
+       search that ends in ``fail`` never reached the stop at ``done``.
+     - medium
+     - The transient now stops on ``done`` or on ``fail`` and is bounded at
+       700 us (the 20 waits of the longest search). The extra wait after
+       ``done`` is kept.
+     - Calibration test ``test_fail_without_done``. CPU time in the README.
+   * - C3
+     - The pulling line of 0.8 mS gives about 5.4 ppm of gm term, not 3 ppm,
+       and at ss, -40 C and 1.9 V the DAC delivers its full current.
+     - low
+     - None. The row is held by the bench itself, which sweeps both supplies
+       and three temperatures at each process corner.
+     - Bench ``pulling``, at most 3.01 ppm (ss_cold corner, all six
+       conditions).
+   * - C4
+     - With a mismatch sigma near 0.9 % the worst corner reaches 45.4 % at
+       3 sigma.
+     - low
+     - None yet. The duty row already runs 20 samples at every corner.
+     - Bench ``duty``, 47.3 % worst over 120 runs.
+   * - C5
+     - The XTB and headroom lines fail at ss_cold, so a model that takes the
+       DAC current as code times 1 uA would be 16 % off there.
+     - low
+     - The model, when built, takes the DAC current against code and corner
+       from bench ``dac``.
+     - Rows ``xtb_valley`` and ``dac_full_scale`` (pending).
+
+5. Crossings outside CI
+=======================
+
+Each block's shortest bench was run once outside CI at three crossings that
+the specification's ranges allow: ff_hot_low (ff, 1.7 V, 125 C, low
+resistors and capacitors), ss_cold_low (ss, 1.7 V, -40 C, low resistors and
+capacitors) and ff_hot_high (ff, 1.9 V, 125 C, high resistors and
+capacitors). The slow and cold case is the CI corner ss_cold. The figures
+are listed in the table below (``signoff sim`` on the schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Figure
+     - ff_hot_low
+     - ss_cold_low
+     - ff_hot_high
+   * - margin at code 31, at the corner's temperature
+     - 10.05
+     - 14.94
+     - 10.06
+   * - DAC code 31 into the amplifier
+     - 30.9 LSB
+     - 26.5 LSB
+     - 30.9 LSB
+   * - settled XT at code 31, lowest XTB
+     - 1.21 V, -0.045 V
+     - 1.42 V, -0.057 V
+     - 1.18 V, -0.045 V
+   * - start-up to 0.5 V, clk_out steady
+     - 9.3 us, 8.6 us
+     - 9.1 us, 8.6 us
+     - 9.6 us, 9.4 us
+   * - trip amplitude
+     - 0.679 V
+     - 0.569 V
+     - 0.842 V
+   * - valley and replica at the trip
+     - 0.679 V, 0.891 V
+     - 1.137 V, 1.322 V
+     - 0.608 V, 0.892 V
+   * - duty at 0.5 V peak to peak
+     - 50.1 %
+     - 49.7 %
+     - 50.0 %
+
+Every block works at the crossings. The threshold follows the resistor
+corner, because the offset current is the bench reference and does not
+track the resistor. The trip therefore spreads from 0.569 to 0.842 V over the
+passive crossings against 0.687 to 0.703 V at the CI corners, and the second
+crossing lies above the 0.83 V of row ``threshold``. CALIBRATION_CROSSINGS
+Both crossings stay open in ``signoff/pending`` (key ``crossings``) until
+the threshold is made to track the resistor or the rows are shown to hold.

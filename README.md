@@ -28,7 +28,43 @@ diaxtal is a self-calibrating 12 MHz Pierce crystal oscillator macro on SKY130 f
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/diaxtal.toml` on the schematic at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 125 C, low resistors and capacitors), the run that `.ci/run` makes. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built, so none comes from the model. The worst value over the corners is given, and the locked rows of the specification come first.
+
+| Row | Limit | Figure | Where | Source | Status |
+|---|---|---|---|---|---|
+| margin_max, code 31, real crystal (.ac) | at least 5 | 10.0 (10.0 to 14.9) | ss_cold at 125 C | schematic | met on the schematic, pending on the extracted core |
+| margin_locked, locked code, real crystal (.ac) | at least 2 | 4.28 (4.28 to 5.24) | ff_hot | schematic | met |
+| amplitude_locked, XT after calibration | 0.5 to 1.0 V | 0.685 V (0.685 to 0.703) | ss_cold | schematic, whole circuit | met |
+| supply_current after calibration | at most 60 uA | 28.6 uA | tt | schematic, whole circuit | met |
+| duty_cycle, with 20 mismatch samples | 45 to 55 % | 47.3 % (47.3 to 51.4) | ss_cold, 1.0 V, sample 11 | schematic | met on the schematic, pending on the extracted core |
+| frequency_shift over temperature and supply, codes 8, 16, 31 | at most 10 ppm | 3.01 ppm | ss_cold | schematic | met |
+| model_amplitude, model against transistors | at most 15 % | none | | model | pending, model not built |
+| model_code, model against transistors | at most 1 LSB | none | | model | pending, model not built |
+| calibrates_typical | done = 1 | 1 (code 11) | tt | schematic, whole circuit | met |
+| calibrates | done = 1 | 1 (codes 10, 11, 12) | every corner | schematic, whole circuit | met |
+| frequency_error on the scaled arm | at most 1 % | 0.176 % | ss_cold | schematic, whole circuit | met |
+| loop_phase_margin, amplifier and squarer loops | at least 60 deg | 91.2 deg (91.2 to 104.7) | ff_hot at -40 C | schematic | met |
+| startup_time to 0.5 V peak to peak | at most 50 us | 9.5 us | ss_cold | schematic | met |
+| logic_bench, logic_reset | 0 | none | | logic | pending, not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | none | | flow | pending, not built |
+| margin_20mhz (stretch) | at least 3 | 7.04 | ss_cold | schematic | met |
+| clock_start, clk_out steady from power-up | at most 50 us | 9.34 us | ss_cold | schematic | met (project row) |
+| squarer_clock_start, squarer alone | at most 50 us | 7.74 us | ss_cold | schematic | met (project row) |
+| duty_settled, input drift in the duty window | at most 1 mV | 0.09 mV | | schematic | met (project row) |
+| threshold, trip amplitude | 0.55 to 0.83 V | 0.687 to 0.703 V | | schematic | met (project row) |
+| replica_tracking after a code step | at most 6 us | 3.17 us | ss_cold | schematic | met (project row) |
+| comparator_range, highest common mode | at least 1.5 V | 1.598 V | | schematic | met (project row) |
+| swing_code31, settled XT at code 31 | at least 0.84 V | 1.17 V | ff_hot | schematic | met (project row) |
+| xtb_valley, lowest XTB at code 31 | at least 0.05 V | -0.057 V (-0.057 to -0.044) | ss_cold | schematic | pending (project row) |
+| dac_full_scale, code 31 into the amplifier | at least 30 LSB | 26.5 LSB (26.5 to 30.9) | ss_cold | schematic | pending (project row) |
+
+The calibration locked as listed in the table below (bench `calibration`, scaled arm, from a supply ramp with reset released at 2 us).
+
+| Corner | Code | XT amplitude | Supply current | Frequency error | done at | Margin at the code |
+|---|---|---|---|---|---|---|
+| tt | 11 | 0.703 V | 28.6 uA | 0.163 % | 321 us | 4.91 |
+| ss_cold | 10 | 0.685 V | 26.0 uA | 0.176 % | 289 us | 5.24 |
+| ff_hot | 12 | 0.695 V | 33.0 uA | 0.132 % | 289 us | 4.28 |
 
 ## 2. Blocks
 
@@ -94,7 +130,21 @@ The second builds what the tests need and passes them (the measurement code's te
 
 ## 5. CPU time
 
-CPU_TABLE
+Each ngspice run uses one thread. The times below are the wall time of each run in `signoff run` on 8 cores, where runs go side by side, so they are close to their CPU time. The whole run took 19 minutes.
+
+| Bench | Runs | Each | Total |
+|---|---|---|---|
+| calibration | 3 | 15.4 to 18.7 min | 52 min |
+| duty | 123 | 15 to 30 s | 39 min |
+| startup | 3 | 87 to 100 s | 4.6 min |
+| squarer_startup | 3 | 25 to 31 s | 1.4 min |
+| sensing | 3 | about 45 s | 2.3 min |
+| tracking | 3 | about 13 s | 0.7 min |
+| common_mode | 3 | about 20 s | 1.0 min |
+| pulling | 3 | 7 to 8 s | 0.4 min |
+| margin | 9 | 1 to 2 s | 0.2 min |
+| stability | 9 | 1 to 2 s | 0.2 min |
+| dac, margin20 | 4 | about 1 s | under 0.1 min |
 
 ## 6. Open items
 
