@@ -291,6 +291,10 @@ Every block works at the crossings. The threshold follows the resistor
 corner, because the offset current is the bench reference and does not
 track the resistor. The trip therefore spreads from 0.569 to 0.842 V over the
 passive crossings against 0.687 to 0.703 V at the CI corners, and the second
-crossing lies above the 0.83 V of row ``threshold``. CALIBRATION_CROSSINGS
+crossing lies above the 0.83 V of row ``threshold``. The whole circuit was
+calibrated at both passive crossings (bench ``calibration``, outside CI). It
+locked on code 9 at 0.617 V peak to peak (ss_cold_low, margin 4.75 at the
+code) and on code 18 at 0.850 V (ff_hot_high, margin 6.25), so the locked
+amplitude row holds at both.
 Both crossings stay open in ``signoff/pending`` (key ``crossings``) until
 the threshold is made to track the resistor or the rows are shown to hold.
