@@ -28,7 +28,7 @@ diaxtal is a self-calibrating 12 MHz Pierce crystal oscillator macro on SKY130 f
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/diaxtal.toml` on the schematic at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 125 C, low resistors and capacitors), the run that `.ci/run` makes. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built, so none comes from the model. The worst value over the corners is given, and the locked rows of the specification come first.
+The figures below come from `signoff run signoff/diaxtal.toml` on the schematic at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 125 C, low resistors and capacitors), made by `.ci/run` in a clean clone. Its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built, so none comes from the model. The worst value over the corners is given, and the locked rows of the specification come first.
 
 | Row | Limit | Figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ The figures below come from `signoff run signoff/diaxtal.toml` on the schematic 
 | margin_20mhz (stretch) | at least 3 | 7.04 | ss_cold | schematic | met |
 | clock_start, clk_out steady from power-up | at most 50 us | 9.34 us | ss_cold | schematic | met (project row) |
 | squarer_clock_start, squarer alone | at most 50 us | 7.74 us | ss_cold | schematic | met (project row) |
-| duty_settled, input drift in the duty window | at most 1 mV | 0.09 mV | | schematic | met (project row) |
+| duty_settled, input drift in the duty window | -1 to 1 mV | -0.023 to 0.014 mV | | schematic | met (project row) |
 | threshold, trip amplitude | 0.55 to 0.83 V | 0.687 to 0.703 V | | schematic | met (project row) |
 | replica_tracking after a code step | at most 6 us | 3.17 us | ss_cold | schematic | met (project row) |
 | comparator_range, highest common mode | at least 1.5 V | 1.598 V | | schematic | met (project row) |
@@ -130,21 +130,21 @@ The second builds what the tests need and passes them (the measurement code's te
 
 ## 5. CPU time
 
-Each ngspice run uses one thread. The times below are the wall time of each run in `signoff run` on 8 cores, where runs go side by side, so they are close to their CPU time. The whole run took 19 minutes.
+Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` that `.ci/run` made in a clean clone on 8 cores, where runs go side by side, so they are close to their CPU time. The whole of `.ci/run` took 21 minutes of wall time and 118 minutes of CPU.
 
 | Bench | Runs | Each | Total |
 |---|---|---|---|
-| calibration | 3 | 15.4 to 18.7 min | 52 min |
-| duty | 123 | 15 to 30 s | 39 min |
-| startup | 3 | 87 to 100 s | 4.6 min |
-| squarer_startup | 3 | 25 to 31 s | 1.4 min |
-| sensing | 3 | about 45 s | 2.3 min |
-| tracking | 3 | about 13 s | 0.7 min |
-| common_mode | 3 | about 20 s | 1.0 min |
-| pulling | 3 | 7 to 8 s | 0.4 min |
+| calibration | 3 | 18.1 to 20.7 min | 58 min |
+| duty | 123 | 16 to 36 s | 46 min |
+| startup | 3 | 122 to 130 s | 6.3 min |
+| sensing | 3 | 49 to 59 s | 2.6 min |
+| squarer_startup | 3 | 33 to 52 s | 2.0 min |
+| common_mode | 3 | 23 to 29 s | 1.3 min |
+| tracking | 3 | 12 to 16 s | 0.7 min |
+| pulling | 3 | 7 to 10 s | 0.5 min |
+| stability | 9 | 2 to 3 s | 0.3 min |
 | margin | 9 | 1 to 2 s | 0.2 min |
-| stability | 9 | 1 to 2 s | 0.2 min |
-| dac, margin20 | 4 | about 1 s | under 0.1 min |
+| dac, margin20 | 4 | 1 to 2 s | 0.1 min |
 
 ## 6. Open items
 
