@@ -110,8 +110,8 @@ def run_ngspice(folder, name, text):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=open(log, "w"),
-                            stderr=subprocess.STDOUT)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
     output = log.read_text()
     bad = [line for line in output.splitlines() if line.lower().startswith("error") or "failed!" in line]
     if result.returncode != 0 or bad:
