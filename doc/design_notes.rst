@@ -123,3 +123,18 @@ the 2.5 Mohm and 1 pF input, and prints the drift of the input mean over
 its window (row ``duty_settled``). The sign-off tool took the drift of
 0.02 mV as a figure lacking its prefix, so the bench lists it in
 ``as_printed``.
+
+14. Verilator co-simulation in ngspice
+======================================
+
+ngspice's ``vlnggen`` names its products after the first source that ends in
+``.v``, so with SystemVerilog sources it writes ``.so`` in the working folder,
+and it exits with 0 when Verilator fails. ``mk/logic.mk`` renames the library
+and checks that it exists. A reading of ngspice's Verilator shim (not changed
+here) found three faults that the design avoids rather than mends: the
+Verilator context is freed when the set-up function returns, the previous
+output is held in one static variable, so two d_cosim instances of one
+library would interfere, and an inout input bit is never set to 1. The
+benches place one calibrator instance and use inputs and outputs only. A
+library that fails to load is only a message in ngspice, so the calibration
+script checks that the library exists before it runs.
