@@ -3,20 +3,12 @@
 # measure.py    post-processing of the bench decks
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from tools.diaxtal import crystal, waveform  # noqa: E402
-
-
-def run_folder():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise waveform.MeasureError("SIGNOFF_DIR is not set")
-    return Path(folder)
 
 
 def margin(folder, name):
@@ -130,7 +122,7 @@ def main(argv):
         print(f"usage: measure.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[1]](run_folder())
+        figures = BENCHES[argv[1]](waveform.run_folder())
     except (waveform.MeasureError, ValueError) as error:
         print(f"measure {argv[1]}: {error}", file=sys.stderr)
         return 1

@@ -2,7 +2,6 @@
 # sensing_post.py    figures from the sensing benches' data
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from tools.diaxtal import sensing as s                      # noqa: E402
-from tools.diaxtal.waveform import MeasureError, column, cycle_peak_to_peak, read_table, window  # noqa: E402
+from tools.diaxtal.waveform import (MeasureError, column, cycle_peak_to_peak, print_figures,  # noqa: E402
+                                    read_table, run_folder, window)
 
 PERIOD      = 1 / 12e6
 RAMP_START  = 5e-6
@@ -25,14 +25,11 @@ RATE_SLOW   = 0.5e3
 
 
 def emit(name, value):
-    print(f"{name} = {value:.6g}")
+    print_figures([(name, value)])
 
 
 def table(name):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    return read_table(Path(folder) / name)
+    return read_table(run_folder() / name)
 
 
 def supply_of(data):

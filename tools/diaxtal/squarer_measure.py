@@ -58,10 +58,7 @@ def supply():
 
 
 def data_path(name):
-    folder = os.environ.get("SIGNOFF_DIR")
-    if folder is None:
-        raise MeasureError("SIGNOFF_DIR is not set")
-    return os.path.join(folder, name)
+    return waveform.run_folder() / name
 
 
 def duty_figures(path, vdd, period=1 / XT_FREQUENCY):

@@ -3,6 +3,8 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
+from pathlib import Path
 
 import numpy as np
 
@@ -34,6 +36,14 @@ def read_table(path, min_rows=2):
     if not np.all(np.isfinite(rows)):
         raise MeasureError(f"{path}: data holds nan or inf")
     return {name: rows[:, index] for index, name in enumerate(names)}
+
+
+def run_folder():
+    """The bench's run folder, from SIGNOFF_DIR."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
 
 
 def column(table, name):
