@@ -9,6 +9,7 @@ CORNER  ?= tt
 PYTHON  ?= python3
 
 include mk/logic.mk
+include mk/layout.mk
 
 .PHONY: all deps check-kit sim calibrate test test-measure signoff clean
 

@@ -47,18 +47,19 @@ Camp   xt     0      0.4p
 * Squarer and its load
 * ----------------------------------------------------------------------------
 
-Xsq    xt clk pbias nbias vdd_sq 0 diaxtal_squarer
+Xsq    xt sq trip trip pbias nbias vdd_sq 0 diaxtal_squarer
+Xbuf   sq 0 0 vdd_sq vdd_sq clk sky130_fd_sc_hd__clkbuf_1
 Xload  clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire  clk    0      50f
 
-.save v(xt) v(clk) v(xsq.xcore.in) v(xsq.trip) v(pbias) v(nbias) i(vsq)
+.save v(xt) v(clk) v(xsq.in) v(trip) v(pbias) v(nbias) i(vsq)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n $&tstop $&tsettle
-let in    = v(xsq.xcore.in)
-let trip  = v(xsq.trip)
+let in    = v(xsq.in)
+let trip  = v(trip)
 let idd   = i(vsq)
 wrdata duty.dat v(xt) v(clk) in trip v(pbias) v(nbias) idd
 .endc

@@ -32,18 +32,19 @@ Camp   xt     0      0.4p
 * Squarer and its load
 * ----------------------------------------------------------------------------
 
-Xsq    xt clk pbias nbias vdd 0 diaxtal_squarer
+Xsq    xt sq trip trip pbias nbias vdd 0 diaxtal_squarer
+Xbuf   sq 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_1
 Xload  clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire  clk    0      50f
 
-.save v(clk) v(xsq.xcore.in) v(xsq.trip) v(vdd)
+.save v(clk) v(xsq.in) v(trip) v(vdd)
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 25u 0 uic
-let in   = v(xsq.xcore.in)
-let trip = v(xsq.trip)
+let in   = v(xsq.in)
+let trip = v(trip)
 wrdata startup.dat v(clk) in trip v(vdd)
 .endc
 

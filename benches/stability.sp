@@ -20,7 +20,8 @@ Xamp  xt_gate xtb idac vdd 0 diaxtal_amplifier
 Xfb   xt xtb vdd 0 diaxtal_pseudo_resistor
 Xdet  xt valley replica pbias nbias vdd 0 diaxtal_detector
 Xcmp  valley replica above pbias nbias vdd 0 diaxtal_comparator
-Xsq   xt clk_out pbias nbias vdd 0 diaxtal_squarer
+Xsq   xt sq trip trip pbias nbias vdd 0 diaxtal_squarer
+Xbuf  sq 0 0 vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
 Xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire clk_out 0 50f
 
@@ -47,7 +48,8 @@ Csamp sxt 0 0.4p
 
 * The inductor closes the loop at DC and opens it above 1 Hz. The test
 * signal reaches the replica gate through the capacitor.
-Xscore sxt sclk sgate strip spbias snbias vdd 0 diaxtal_squarer_core
+Xssq sxt ssq sgate strip spbias snbias vdd 0 diaxtal_squarer
+Xsbuf ssq 0 0 vdd vdd sclk sky130_fd_sc_hd__clkbuf_1
 Lsbreak strip sgate 1e9
 Csinj sgate sinj 1
 Vsinj sinj 0 dc 0 ac 1

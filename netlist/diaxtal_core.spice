@@ -8,5 +8,13 @@ Xamp  xt xtb idac vdd vss diaxtal_amplifier
 Xfb   xt xtb vdd vss diaxtal_pseudo_resistor
 Xdet  xt valley replica pbias nbias vdd vss diaxtal_detector
 Xcmp  valley replica above pbias nbias vdd vss diaxtal_comparator
-Xsq   xt clk_out pbias nbias vdd vss diaxtal_squarer
+
+* The replica loop of the squarer is closed here, so a stability testbench
+* can open it between gate and trip.
+Xsq   xt sq trip trip pbias nbias vdd vss diaxtal_squarer
+
+* The clock buffer is a kit cell and sits with the standard cells, not in
+* the drawn squarer. Smallest clock buffer, near 1.3 uA into a clkbuf_4
+* input and 50 fF.
+Xbuf  sq vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
 .ends

@@ -2,13 +2,7 @@
 * diaxtal_squarer.spice    XT to output clock, replica biased
 * ----------------------------------------------------------------------------
 
-.subckt diaxtal_squarer xt clk_out pbias nbias vdd vss
-Xcore xt clk_out trip trip pbias nbias vdd vss diaxtal_squarer_core
-.ends
-
-* The replica loop is closed above, so a stability testbench can place the
-* core alone and open it between gate and trip.
-.subckt diaxtal_squarer_core xt clk_out gate trip pbias nbias vdd vss
+.subckt diaxtal_squarer xt out gate trip pbias nbias vdd vss
 
 * coupling, 22.4 x 22.4, 1.0 pF
 * over ten times the input node, so 93 % of XT reaches the gate
@@ -62,13 +56,6 @@ XRs  rsn nm vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=
 * load, two pbias units, 2 uA
 XRp1 trip pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRp2 trip pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-
-* ----------------------------------------------------------------------------
-* Output buffer
-* ----------------------------------------------------------------------------
-
-* smallest clock buffer, near 1.3 uA into a clkbuf_4 input and 50 fF
-Xbuf out vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
 
 * wire estimates
 Cw_in   in   vss 5f
