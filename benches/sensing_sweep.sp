@@ -40,16 +40,13 @@ Xbuf above 0 0 vdd vdd buf_out sky130_fd_sc_hd__buf_1
 Cbuf buf_out 0 5f
 
 .save v(vdd) v(xt) v(valley) v(replica) v(above) i(vdet) i(vcmp)
-.save @m.xdet.xmvsrc.msky130_fd_pr__pfet_01v8[id] @m.xdet.xmrsrc.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set wr_singlescale
 set wr_vecnames
 tran 1n 85u 0 1n
-let i_valley = @m.xdet.xmvsrc.msky130_fd_pr__pfet_01v8[id]
-let i_replica = @m.xdet.xmrsrc.msky130_fd_pr__pfet_01v8[id]
 let idd_det = -i(vdet)
 let idd_cmp = -i(vcmp)
-wrdata sensing_sweep.dat v(vdd) v(xt) v(valley) v(replica) v(above) idd_det idd_cmp i_valley i_replica
+wrdata sensing_sweep.dat v(vdd) v(xt) v(valley) v(replica) v(above) idd_det idd_cmp
 .endc
 .end

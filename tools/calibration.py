@@ -88,11 +88,20 @@ wrdata calibration.dat v(xt) v(above) v(done) v(fail) v(code4) v(code3) v(code2)
 """
 
 
+DRIFT_TEMPERATURES = (-40, 27, 125)
+
+
 def ac_deck(header, netlist, code):
+    drift = " ".join(str(celsius) for celsius in DRIFT_TEMPERATURES)
     return f"""calibration: negative resistance at the locked code, real crystal
 .option num_threads=1
 .param code={code} c0={crystal.arm("real")["C0"]:g}
 {includes(header, netlist, "bench/margin_fixture.spice")}
+
+* temperature witness, a diode-connected NMOS of the bench at 100 nA
+Iwit vdd witness 100n
+Xwit witness witness 0 0 sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -101,6 +110,17 @@ ac lin 801 11.96e6 11.99e6
 let zr = real(v(board_xt) - v(board_xtb))
 let zi = imag(v(board_xt) - v(board_xtb))
 wrdata margin.dat zr zi
+foreach celsius {drift}
+  reset
+  option temp = $celsius
+  op
+  let vwitness = v(witness)
+  wrdata witness_{{$celsius}}.op vwitness
+  ac lin 801 11.96e6 11.99e6
+  let zr = real(v(board_xt) - v(board_xtb))
+  let zi = imag(v(board_xt) - v(board_xtb))
+  wrdata margin_{{$celsius}}.dat zr zi
+end
 .endc
 .end
 """
@@ -164,6 +184,17 @@ def margin_figure(table):
     return value
 
 
+def drift_figure(folder):
+    """Lowest margin at the locked code over the temperature range."""
+    witness = {celsius: waveform.column(waveform.read_table(folder / f"witness_{celsius}.op", min_rows=1),
+                                        "vwitness")[0]
+               for celsius in DRIFT_TEMPERATURES}
+    if not witness[DRIFT_TEMPERATURES[0]] - witness[DRIFT_TEMPERATURES[-1]] > 0.05:
+        raise waveform.MeasureError("the witness diode did not move with temperature")
+    return min(margin_figure(waveform.read_table(folder / f"margin_{celsius}.dat"))
+               for celsius in DRIFT_TEMPERATURES)
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------
@@ -188,6 +219,7 @@ def main():
             code = int(dict(figures)["code"])
             run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
             figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
+            figures.append(("margin_drift", drift_figure(folder)))
     except waveform.MeasureError as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1

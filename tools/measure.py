@@ -87,20 +87,20 @@ def pulling(folder):
     for code in PULLING_CODES:
         frequencies, gm = [], []
         for supply in PULLING_SUPPLIES:
-            threshold = {}
+            witness = {}
             for celsius in PULLING_TEMPERATURES:
                 stem = folder / f"pulling_{code}_{supply}_{celsius}"
                 point = waveform.read_table(Path(f"{stem}.op"), min_rows=1)
                 if abs(waveform.column(point, "vsupply")[0] - float(supply)) > 1e-6:
                     raise waveform.MeasureError(f"{stem.name}: supply did not change to {supply} V")
-                threshold[celsius] = waveform.column(point, "vth")[0]
-                gm.append(waveform.column(point, "gm_us")[0])
+                witness[celsius] = waveform.column(point, "vwitness")[0]
+                gm.append(waveform.column(waveform.read_table(Path(f"{stem}.gm"), min_rows=1), "gm_us")[0])
                 table = waveform.read_table(Path(f"{stem}.dat"))
                 f0, _ = waveform.loop_margin(waveform.column(table, "frequency"), waveform.column(table, "zr"),
                                              waveform.column(table, "zi"), arm["Lk"], arm["Ck"], arm["Rk"])
                 frequencies.append(f0)
-            if not threshold["-40"] - threshold["125"] > 0.05:
-                raise waveform.MeasureError(f"code {code}, {supply} V: threshold did not move with temperature")
+            if not witness["-40"] - witness["125"] > 0.05:
+                raise waveform.MeasureError(f"code {code}, {supply} V: the witness diode did not move with temperature")
         lines.append(("shift_ppm", waveform.spread_ppm(frequencies)))
         lines.append((f"gm_max_us_code{code}", max(gm)))
         lines.append((f"gm_min_us_code{code}", min(gm)))

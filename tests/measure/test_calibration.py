@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from tools import calibration
-from tools.diaxtal import waveform
+from tools.diaxtal import crystal, waveform
 
 
 def record(code=11, vpp=0.7, idd=40e-6, frequency=12.06e6, done_at=300e-6, end=None, fail=False,
@@ -83,3 +83,50 @@ def test_dead_oscillator_is_an_error():
     table["v(xt)"] = np.full_like(table["time"], 0.4)
     with pytest.raises(waveform.MeasureError):
         figures(table)
+
+
+# ----------------------------------------------------------------------------
+# Margin over temperature at the locked code
+# ----------------------------------------------------------------------------
+
+def write_margin(folder, celsius, margin, witness):
+    """A loop impedance whose reactance cancels the real arm's at 11.975 MHz."""
+    arm = crystal.arm("real")
+    f = np.linspace(11.96e6, 11.99e6, 301)
+    imag = -waveform.motional_reactance(f, arm["Lk"], arm["Ck"]) + (f - 11.975e6) * 1e-3
+    real = np.full_like(f, -margin * arm["Rk"])
+    lines = ["frequency zr zi"] + [f"{a:.9e} {b:.9e} {c:.9e}" for a, b, c in zip(f, real, imag)]
+    (folder / f"margin_{celsius}.dat").write_text("\n".join(lines) + "\n")
+    (folder / f"witness_{celsius}.op").write_text(f"vwitness\n{witness}\n")
+
+
+WITNESS = {-40: 0.60, 27: 0.54, 125: 0.46}
+
+
+@pytest.mark.parametrize("margins", [(5.0, 4.0, 3.0), (3.0, 4.0, 5.0), (4.0, 3.0, 5.0)])
+def test_drift_takes_the_lowest_in_any_order(tmp_path, margins):
+    for celsius, margin in zip(calibration.DRIFT_TEMPERATURES, margins):
+        write_margin(tmp_path, celsius, margin, WITNESS[celsius])
+    assert calibration.drift_figure(tmp_path) == pytest.approx(3.0, rel=1e-3)
+
+
+def test_drift_needs_the_temperature_to_move(tmp_path):
+    for celsius in calibration.DRIFT_TEMPERATURES:
+        write_margin(tmp_path, celsius, 4.0, 0.54)
+    with pytest.raises(waveform.MeasureError):
+        calibration.drift_figure(tmp_path)
+
+
+def test_drift_missing_temperature_fails(tmp_path):
+    for celsius in calibration.DRIFT_TEMPERATURES[:-1]:
+        write_margin(tmp_path, celsius, 4.0, WITNESS[celsius])
+    with pytest.raises(waveform.MeasureError):
+        calibration.drift_figure(tmp_path)
+
+
+def test_drift_garbled_record_fails(tmp_path):
+    for celsius in calibration.DRIFT_TEMPERATURES:
+        write_margin(tmp_path, celsius, 4.0, WITNESS[celsius])
+    (tmp_path / "margin_27.dat").write_text("frequency zr zi\n1 2 x\n3 4 5\n")
+    with pytest.raises(waveform.MeasureError):
+        calibration.drift_figure(tmp_path)

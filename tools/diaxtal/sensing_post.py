@@ -74,8 +74,6 @@ def sweep():
     emit("headroom_v", supply - float(np.max(window(t, replica, *before)[1])))
     emit("replica_ripple_mv", 1e3 * replica_ripple[at_trip])
     emit("valley_ripple_mv", 1e3 * valley_ripple[at_trip])
-    emit("i_valley_ua", 1e6 * s.mean_between(t, column(data, "i_valley"), *before))
-    emit("i_replica_ua", 1e6 * s.mean_between(t, column(data, "i_replica"), *before))
     emit("idd_det_ua", 1e6 * s.mean_between(t, column(data, "idd_det"), *before))
 
     # The last microsecond before the edge holds the crossover current of the
@@ -85,6 +83,18 @@ def sweep():
     emit("idd_cmp_low_ua", 1e6 * idd_low)
     emit("idd_cmp_high_ua", 1e6 * idd_high)
     emit("idd_cmp_ua", 1e6 * max(idd_low, idd_high))
+
+
+def trip():
+    data = table("sensing_trip.dat")
+    t = column(data, "time")
+    above = column(data, "v(above)")
+    supply = supply_of(data)
+    start_flag = s.mean_between(t, above, RAMP_START - 1e-6, RAMP_START)
+    if start_flag > 0.1 * supply:
+        raise MeasureError(f"above is {start_flag:.3g} V before the ramp, not low")
+    trip_up, _ = s.trip_amplitude(t, column(data, "v(xt)"), above, supply, PERIOD, RAMP_START, t[-1], 1)
+    emit("trip_vpp", trip_up)
 
 
 # ----------------------------------------------------------------------------
@@ -131,9 +141,9 @@ def common():
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("sweep", "step", "common"):
-        sys.exit("usage: sensing_post.py sweep|step|common")
+    if len(sys.argv) != 2 or sys.argv[1] not in ("sweep", "trip", "step", "common"):
+        sys.exit("usage: sensing_post.py sweep|trip|step|common")
     try:
-        {"sweep": sweep, "step": step, "common": common}[sys.argv[1]]()
+        {"sweep": sweep, "trip": trip, "step": step, "common": common}[sys.argv[1]]()
     except MeasureError as error:
         sys.exit(f"sensing_post: {error}")
