@@ -11,9 +11,9 @@ PYTHON  ?= python3
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: all deps check-kit sim calibrate test test-measure signoff clean
+.PHONY: all deps check-kit sim calibrate crossings test test-measure signoff clean
 
-all: cosim
+all: cosim layout
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -33,11 +33,31 @@ check-kit:
 # Benches
 # ----------------------------------------------------------------------------
 
-sim: deps check-kit cosim
+sim: deps check-kit cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)_$(CORNER)
 
-calibrate: deps check-kit cosim
-	signoff sim $(CONFIG) calibration --corner tt --out $(BUILD)/sim/calibration_tt
+calibrate: deps check-kit cosim layout
+	$(PYTHON) tools/calibration.py --typical $(BUILD)/calibrate
+
+# The crossings of the ranges run outside CI, each block's shortest bench at
+# every crossing and the whole calibration at the two passive ones. Their
+# figures are recorded in doc/design_review.rst.
+CROSSINGS        := ff_hot_low ss_cold_low ff_hot_high
+CROSSING_CONFIG  := signoff/crossings/diaxtal_crossings.toml
+CROSSING_BENCHES := margin dac startup trip duty
+
+crossings: deps check-kit cosim layout
+	mkdir -p $(BUILD)/crossings
+	status=0; \
+	for corner in $(CROSSINGS); do \
+		signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+			--out $(BUILD)/crossings/$$corner || status=1; \
+	done; \
+	for corner in ss_cold_low ff_hot_high; do \
+		signoff sim $(CROSSING_CONFIG) calibration --corner $$corner \
+			--out $(BUILD)/crossings/calibration_$$corner || status=1; \
+	done; \
+	exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
@@ -48,8 +68,23 @@ test: deps check-kit test-measure logic-test
 test-measure: deps
 	$(PYTHON) -m pytest -q tests/measure
 
-signoff: deps check-kit cosim
-	signoff run $(CONFIG)
+# Every configuration runs at once: the main one takes most of the time,
+# and each drawn block's own configuration finishes beside it. Each log is
+# printed whole, and a failed configuration fails the target.
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/diaxtal*.toml))
+SIGNOFF_NAMES   := $(patsubst signoff/%.toml,%,$(SIGNOFF_CONFIGS))
+
+signoff: deps check-kit cosim layout
+	mkdir -p $(BUILD)/logs
+	$(MAKE) --no-print-directory -k -j $(words $(SIGNOFF_NAMES)) $(addprefix signoff-,$(SIGNOFF_NAMES)); \
+	status=$$?; \
+	for name in $(SIGNOFF_NAMES); do cat $(BUILD)/logs/signoff-$$name.log; done; \
+	echo "Verdicts:"; \
+	for name in $(SIGNOFF_NAMES); do tail -n 1 $(BUILD)/logs/signoff-$$name.log; done; \
+	exit $$status
+
+signoff-%:
+	signoff run signoff/$*.toml > $(BUILD)/logs/signoff-$*.log 2>&1
 
 clean:
 	rm -rf $(BUILD)

@@ -30,4 +30,24 @@ module diaxtal_calibrator_cosim (
 
     assign digital_out = {fail, done, code};
 
+    // ------------------------------------------------------------------------
+    // Progress report
+    // ------------------------------------------------------------------------
+
+    // One line on the simulator's output each time the outputs change, so a
+    // long transient shows every trial as it is decided.
+    logic [31:0] cycle;
+    logic [6:0]  reported;
+
+    always_ff @(posedge digital_in[0]) begin
+        cycle <= cycle + 1;
+        if (!digital_in[1]) begin
+            cycle    <= '0;
+            reported <= '1;
+        end else if (digital_out != reported) begin
+            $display("calibrator: cycle %0d code %0d done %0d fail %0d", cycle, code, done, fail);
+            reported <= digital_out;
+        end
+    end
+
 endmodule

@@ -127,15 +127,24 @@ end
 
 
 def run_ngspice(folder, name, text):
+    """Run one deck in batch mode, echoing the calibrator's progress lines."""
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(text)
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        # Line buffering makes the progress lines of the co-simulated logic
+        # arrive as they are printed rather than when a pipe buffer fills.
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", deck.name], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True)
+        for line in process.stdout:
+            handle.write(line)
+            if line.startswith("calibrator:"):
+                print(line.rstrip(), file=sys.stderr, flush=True)
+        returncode = process.wait()
     output = log.read_text()
     bad = [line for line in output.splitlines() if line.lower().startswith("error") or "failed!" in line]
-    if result.returncode != 0 or bad:
-        raise waveform.MeasureError(f"{name}: ngspice exit {result.returncode}: {'; '.join(bad[:3])}")
+    if returncode != 0 or bad:
+        raise waveform.MeasureError(f"{name}: ngspice exit {returncode}: {'; '.join(bad[:3])}")
 
 
 # ----------------------------------------------------------------------------
@@ -199,33 +208,76 @@ def drift_figure(folder):
 # Run
 # ----------------------------------------------------------------------------
 
-def main():
+LEAVES = ("diaxtal_amplifier", "diaxtal_pseudo_resistor", "diaxtal_dac", "diaxtal_detector", "diaxtal_comparator",
+          "diaxtal_squarer")
+KIT_LIBRARY = "libs.tech/combined/sky130.lib.spice"
+
+
+def typical_setup(folder):
+    """Header and cell netlist of a stand-alone run at tt, 1.8 V and 27 C.
+
+    A drawn leaf is taken from build/extracted where it has been extracted.
+    """
+    kit = Path(os.environ["PDK_ROOT"]) / os.environ.get("PDK", "sky130A") / KIT_LIBRARY
+    header = folder / "header.spice"
+    header.write_text(f'.lib "{kit}" tt\n.temp 27\n.param vdd=1.8\n')
+    lines = []
+    for leaf in LEAVES:
+        extracted = ROOT / "build" / "extracted" / f"{leaf}.spice"
+        source = extracted if extracted.is_file() else ROOT / "netlist" / f"{leaf}.spice"
+        print(f"calibration: {leaf} from {source.relative_to(ROOT)}", file=sys.stderr)
+        lines.append(f".include {source}\n")
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join(lines))
+    return str(header), str(netlist), 1.8
+
+
+def calibrate(header, netlist, folder, supply):
+    library = ROOT / "build" / "cosim" / "diaxtal_calibrator_cosim.so"
+    if not library.is_file():
+        raise waveform.MeasureError(f"{library} is missing (make cosim)")
+    (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
+    run_ngspice(folder, "transient", transient_deck(header, netlist, library, supply))
+    figures = transient_figures(waveform.read_table(folder / "calibration.dat"))
+    if dict(figures)["done"] == 1.0:
+        code = int(dict(figures)["code"])
+        run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
+        figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
+        figures.append(("margin_drift", drift_figure(folder)))
+    return figures
+
+
+def main(argv):
+    # "--typical FOLDER" is the stand-alone main job, which must lock to pass.
+    # Without it the script is a signoff command bench, and done is a figure.
+    typical = len(argv) == 3 and argv[1] == "--typical"
+    if len(argv) != 1 and not typical:
+        print("usage: calibration.py [--typical FOLDER]", file=sys.stderr)
+        return 2
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        supply = float(os.environ["SIGNOFF_VDD"])
+        if typical:
+            folder = Path(argv[2]).resolve()
+            folder.mkdir(parents=True, exist_ok=True)
+            header, netlist, supply = typical_setup(folder)
+        else:
+            header = os.environ["SIGNOFF_HEADER"]
+            netlist = os.environ["SIGNOFF_NETLIST"]
+            folder = Path(os.environ["SIGNOFF_DIR"])
+            supply = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         print(f"calibration: {missing} is not set", file=sys.stderr)
         return 2
-    library = ROOT / "build" / "cosim" / "diaxtal_calibrator_cosim.so"
     try:
-        if not library.is_file():
-            raise waveform.MeasureError(f"{library} is missing (make cosim)")
-        (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-        run_ngspice(folder, "transient", transient_deck(header, netlist, library, supply))
-        figures = transient_figures(waveform.read_table(folder / "calibration.dat"))
-        if dict(figures)["done"] == 1.0:
-            code = int(dict(figures)["code"])
-            run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
-            figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
-            figures.append(("margin_drift", drift_figure(folder)))
+        figures = calibrate(header, netlist, folder, supply)
     except waveform.MeasureError as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1
     waveform.print_figures(figures)
+    if typical and dict(figures)["done"] != 1.0:
+        print("calibration: the search did not lock", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv))
