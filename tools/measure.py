@@ -3,12 +3,13 @@
 # measure.py    post-processing of the bench decks
 # ----------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools.diaxtal import crystal, waveform  # noqa: E402
+from tools.diaxtal import crystal, sensing_post, squarer_measure, waveform  # noqa: E402
 
 
 def margin(folder, name):
@@ -107,6 +108,13 @@ def pulling(folder):
     return lines
 
 
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise waveform.MeasureError("SIGNOFF_VDD is not set")
+    return float(value)
+
+
 BENCHES = {
     "dac": dac,
     "margin": lambda folder: margin(folder, "real"),
@@ -114,6 +122,12 @@ BENCHES = {
     "pulling": pulling,
     "stability": stability,
     "startup": startup,
+    "duty": lambda folder: squarer_measure.duty_figures(folder / "duty.dat", supply()).items(),
+    "squarer_startup": lambda folder: squarer_measure.startup_figures(folder / "startup.dat", supply()).items(),
+    "sensing": lambda folder: sensing_post.sweep(),
+    "trip": lambda folder: sensing_post.trip(),
+    "tracking": lambda folder: sensing_post.step(),
+    "common_mode": lambda folder: sensing_post.common(),
 }
 
 

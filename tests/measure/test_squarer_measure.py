@@ -5,6 +5,7 @@
 import numpy as np
 import pytest
 
+from tools import measure
 from tools.diaxtal import squarer_measure as m
 from tools.diaxtal.waveform import MeasureError
 
@@ -138,5 +139,5 @@ def test_startup_never_toggles(tmp_path):
 def test_main_needs_run_folder(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.setenv("SIGNOFF_VDD", "1.8")
-    assert m.main(["squarer_measure", "duty"]) != 0
-    assert m.main(["squarer_measure", "nothing"]) != 0
+    assert measure.main(["measure.py", "duty"]) != 0
+    assert measure.main(["measure.py", "nothing"]) != 0

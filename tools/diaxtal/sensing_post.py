@@ -2,16 +2,10 @@
 # sensing_post.py    figures from the sensing benches' data
 # ----------------------------------------------------------------------------
 
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
-
-from tools.diaxtal import sensing as s                      # noqa: E402
-from tools.diaxtal.waveform import (MeasureError, column, cycle_peak_to_peak, print_figures,  # noqa: E402
-                                    read_table, run_folder, window)
+from tools.diaxtal import sensing as s
+from tools.diaxtal.waveform import MeasureError, column, cycle_peak_to_peak, read_table, run_folder, window
 
 PERIOD      = 1 / 12e6
 RAMP_START  = 5e-6
@@ -22,10 +16,6 @@ TOLERANCE   = 5e-3
 FINAL_SPAN  = 2e-6
 RATE_FAST   = 3e3
 RATE_SLOW   = 0.5e3
-
-
-def emit(name, value):
-    print_figures([(name, value)])
 
 
 def table(name):
@@ -41,6 +31,7 @@ def supply_of(data):
 # ----------------------------------------------------------------------------
 
 def sweep():
+    figures = []
     data = table("sensing_sweep.dat")
     t = column(data, "time")
     xt = column(data, "v(xt)")
@@ -64,28 +55,30 @@ def sweep():
     _, valley_ripple = cycle_peak_to_peak(t, valley, PERIOD)
     at_trip = np.argmin(np.abs(times - when_up))
 
-    emit("trip_vpp", trip_up)
-    emit("trip_down_vpp", trip_down)
-    emit("hysteresis_pct", 100 * (trip_up - trip_down) / trip_up)
-    emit("trip_us", when_up * 1e6)
-    emit("valley_v", valley_v)
-    emit("replica_v", replica_v)
-    emit("difference_v", replica_v - valley_v)
-    emit("headroom_v", supply - float(np.max(window(t, replica, *before)[1])))
-    emit("replica_ripple_mv", 1e3 * replica_ripple[at_trip])
-    emit("valley_ripple_mv", 1e3 * valley_ripple[at_trip])
-    emit("idd_det_ua", 1e6 * s.mean_between(t, column(data, "idd_det"), *before))
+    figures.append(("trip_vpp", trip_up))
+    figures.append(("trip_down_vpp", trip_down))
+    figures.append(("hysteresis_pct", 100 * (trip_up - trip_down) / trip_up))
+    figures.append(("trip_us", when_up * 1e6))
+    figures.append(("valley_v", valley_v))
+    figures.append(("replica_v", replica_v))
+    figures.append(("difference_v", replica_v - valley_v))
+    figures.append(("headroom_v", supply - float(np.max(window(t, replica, *before)[1]))))
+    figures.append(("replica_ripple_mv", 1e3 * replica_ripple[at_trip]))
+    figures.append(("valley_ripple_mv", 1e3 * valley_ripple[at_trip]))
+    figures.append(("idd_det_ua", 1e6 * s.mean_between(t, column(data, "idd_det"), *before)))
 
     # The last microsecond before the edge holds the crossover current of the
     # first inverter, so the comparator is read in both quiet states instead.
     idd_low = s.mean_between(t, column(data, "idd_cmp"), *quiet_low)
     idd_high = s.mean_between(t, column(data, "idd_cmp"), *quiet_high)
-    emit("idd_cmp_low_ua", 1e6 * idd_low)
-    emit("idd_cmp_high_ua", 1e6 * idd_high)
-    emit("idd_cmp_ua", 1e6 * max(idd_low, idd_high))
+    figures.append(("idd_cmp_low_ua", 1e6 * idd_low))
+    figures.append(("idd_cmp_high_ua", 1e6 * idd_high))
+    figures.append(("idd_cmp_ua", 1e6 * max(idd_low, idd_high)))
+    return figures
 
 
 def trip():
+    figures = []
     data = table("sensing_trip.dat")
     t = column(data, "time")
     above = column(data, "v(above)")
@@ -94,7 +87,8 @@ def trip():
     if start_flag > 0.1 * supply:
         raise MeasureError(f"above is {start_flag:.3g} V before the ramp, not low")
     trip_up, _ = s.trip_amplitude(t, column(data, "v(xt)"), above, supply, PERIOD, RAMP_START, t[-1], 1)
-    emit("trip_vpp", trip_up)
+    figures.append(("trip_vpp", trip_up))
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -102,13 +96,15 @@ def trip():
 # ----------------------------------------------------------------------------
 
 def step():
+    figures = []
     data = table("sensing_step.dat")
     t = column(data, "time")
     signals = {"valley": column(data, "v(valley)"), "replica": column(data, "v(replica)")}
     lag, _, lags = s.tracking_lag(t, signals, PERIOD, STEP_TIME, TOLERANCE, FINAL_SPAN)
-    emit("lag_us", lag * 1e6)
-    emit("lag_valley_us", lags["valley"] * 1e6)
-    emit("lag_replica_us", lags["replica"] * 1e6)
+    figures.append(("lag_us", lag * 1e6))
+    figures.append(("lag_valley_us", lags["valley"] * 1e6))
+    figures.append(("lag_replica_us", lags["replica"] * 1e6))
+    return figures
 
 
 # ----------------------------------------------------------------------------
@@ -116,6 +112,7 @@ def step():
 # ----------------------------------------------------------------------------
 
 def common():
+    figures = []
     spans = []
     for name, expect_high in (("comparator_cm_high.dat", True), ("comparator_cm_low.dat", False)):
         data = table(name)
@@ -123,8 +120,8 @@ def common():
         mid = 0.5 * (column(data, "v(replica)") + column(data, "v(valley)"))
         spans.append(s.resolved_span(mid, column(data, "v(above)"), supply, expect_high))
     low, high = s.common_range(spans)
-    emit("cm_low_v", low)
-    emit("cm_high_v", high)
+    figures.append(("cm_low_v", low))
+    figures.append(("cm_high_v", high))
 
     hysteresis = {}
     for name in ("fast", "slow"):
@@ -133,17 +130,9 @@ def common():
         difference = column(data, "v(replica)") - column(data, "v(valley)")
         rise, fall = s.ramp_trips(t, difference, column(data, "v(above)"), supply_of(data), t[-1] / 2)
         hysteresis[name] = rise - fall
-        emit(f"trip_{name}_v", rise)
-    emit("hysteresis_fast_mv", 1e3 * hysteresis["fast"])
-    emit("hysteresis_slow_mv", 1e3 * hysteresis["slow"])
+        figures.append((f"trip_{name}_v", rise))
+    figures.append(("hysteresis_fast_mv", 1e3 * hysteresis["fast"]))
+    figures.append(("hysteresis_slow_mv", 1e3 * hysteresis["slow"]))
     static = s.static_hysteresis(hysteresis["fast"], RATE_FAST, hysteresis["slow"], RATE_SLOW)
-    emit("static_hysteresis_mv", 1e3 * static)
-
-
-if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("sweep", "trip", "step", "common"):
-        sys.exit("usage: sensing_post.py sweep|trip|step|common")
-    try:
-        {"sweep": sweep, "trip": trip, "step": step, "common": common}[sys.argv[1]]()
-    except MeasureError as error:
-        sys.exit(f"sensing_post: {error}")
+    figures.append(("static_hysteresis_mv", 1e3 * static))
+    return figures

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import os
-import sys
 
 import numpy as np
 
@@ -50,17 +49,6 @@ def mean_drift(t, v, period):
 # Testbench figures
 # ----------------------------------------------------------------------------
 
-def supply():
-    value = os.environ.get("SIGNOFF_VDD")
-    if value is None:
-        raise MeasureError("SIGNOFF_VDD is not set")
-    return float(value)
-
-
-def data_path(name):
-    return waveform.run_folder() / name
-
-
 def duty_figures(path, vdd, period=1 / XT_FREQUENCY):
     table = waveform.read_table(path)
     t = waveform.column(table, "time")
@@ -91,27 +79,3 @@ def startup_figures(path, vdd, period=1 / XT_FREQUENCY):
     clk = waveform.column(table, "v(clk)")
     start = waveform.settled_toggle_time(t, clk, vdd / 2, period)
     return {"t_clock_us": 1e6 * start}
-
-
-BENCHES = {
-    "duty": lambda: duty_figures(data_path("duty.dat"), supply()),
-    "startup": lambda: startup_figures(data_path("startup.dat"), supply()),
-}
-
-
-def main(argv):
-    if len(argv) != 2 or argv[1] not in BENCHES:
-        print(f"usage: python3 -m tools.diaxtal.squarer_measure {'|'.join(BENCHES)}",
-              file=sys.stderr)
-        return 2
-    try:
-        figures = BENCHES[argv[1]]()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    waveform.print_figures(figures.items())
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
