@@ -6,7 +6,12 @@ load diaxtal_amplifier
 
 # Wiring follows the finger width, so a change of size keeps it connected
 set nmos_w 10
-set pmos_w 12
+set pmos_w 20
+set pmos_count 8
+set pmos_pitch 1.5
+set pmos_x0 8.0
+set pmos_right [expr {$pmos_x0 + ($pmos_count - 1) * $pmos_pitch + 0.91}]
+set gate_bar [expr {max($nmos_w, $pmos_w) + 0.9}]
 set nmos_top [expr {0.13 + $nmos_w}]
 set via_y    [expr {0.13 + $nmos_w / 2.0}]
 
@@ -31,26 +36,38 @@ proc via1_at {x y} {
 box 0um 0um 0um 0um
 magic::gencell sky130::sky130_fd_pr__nfet_01v8 mn w $nmos_w l 1 nf 4 guard 0 botc 0
 
-# PMOS pair in one well on idac
-foreach {name x} {mp1 8.0 mp2 9.5} {
+# PMOS row in one well on idac, single fingers so every gate contact is on top
+for {set i 0} {$i < $pmos_count} {incr i} {
+    set x [expr {$pmos_x0 + $i * $pmos_pitch}]
     box ${x}um 0um ${x}um 0um
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8 $name w $pmos_w l 0.15 nf 1 guard 0 botc 0
+    magic::gencell sky130::sky130_fd_pr__pfet_01v8 mp[expr {$i + 1}] w $pmos_w l 0.15 nf 1 guard 0 botc 0
 }
-strap 7.5 -1.6 11.0 13.2 nwell
+strap [expr {$pmos_x0 - 0.5}] -1.6 [expr {$pmos_right + 0.8}] [expr {max($nmos_w, $pmos_w) + 2.7}] nwell
 
 # ----------------------------------------------------------------------------
 # Taps
 # ----------------------------------------------------------------------------
 
-proc tap_strip {x0 x1 diff contact} {
-    strap $x0 -1.1 $x1 -0.5 $diff
-    strap [expr {$x0 + 0.12}] -0.885 [expr {$x1 - 0.12}] -0.715 $contact
-    strap [expr {$x0 + 0.04}] -0.885 [expr {$x1 - 0.04}] -0.715 li
-    strap [expr {$x0 + 0.2}]  -0.885 [expr {$x1 - 0.2}]  -0.715 mcon
-    strap [expr {$x0 + 0.14}] -0.915 [expr {$x1 - 0.14}] -0.685 met1
+# a 0.6 um tap strip with its bottom edge at y0
+proc tap_strip {x0 x1 y0 diff contact} {
+    strap $x0 $y0 $x1 [expr {$y0 + 0.6}] $diff
+    strap [expr {$x0 + 0.12}] [expr {$y0 + 0.215}] [expr {$x1 - 0.12}] [expr {$y0 + 0.385}] $contact
+    strap [expr {$x0 + 0.04}] [expr {$y0 + 0.215}] [expr {$x1 - 0.04}] [expr {$y0 + 0.385}] li
+    strap [expr {$x0 + 0.2}]  [expr {$y0 + 0.215}] [expr {$x1 - 0.2}]  [expr {$y0 + 0.385}] mcon
+    strap [expr {$x0 + 0.14}] [expr {$y0 + 0.185}] [expr {$x1 - 0.14}] [expr {$y0 + 0.415}] met1
 }
-tap_strip 0.0 5.45 psd psc
-tap_strip 8.0 10.6 nsd nsc
+tap_strip 0.0 5.45 -1.1 psd psc
+
+# The well gets a tap above the row as well as below it, because no p-diff
+# may lie more than 15 um from an n-tap. A strap past the row's end joins
+# the two on idac.
+set top_tap [expr {$gate_bar + 0.7}]
+tap_strip $pmos_x0 $pmos_right -1.1 nsd nsc
+tap_strip $pmos_x0 $pmos_right $top_tap nsd nsc
+strap [expr {$pmos_right + 0.2}] -0.915 [expr {$pmos_right + 0.6}] [expr {$top_tap + 0.415}] met1
+foreach y [list -0.915 [expr {$top_tap + 0.185}]] {
+    strap [expr {$pmos_right - 0.2}] $y [expr {$pmos_right + 0.6}] [expr {$y + 0.23}] met1
+}
 
 # ----------------------------------------------------------------------------
 # Sources
@@ -60,7 +77,8 @@ foreach k {0 2 4} {
     set x [expr {0.03 + 1.29 * $k}]
     strap $x -0.8 [expr {$x + 0.23}] 0.13 met1
 }
-foreach x {8.21 9.71} {
+for {set i 0} {$i < $pmos_count} {incr i} {
+    set x [expr {$pmos_x0 + $i * $pmos_pitch + 0.21}]
     strap $x -0.8 [expr {$x + 0.23}] 0.31 met1
 }
 
@@ -68,27 +86,32 @@ foreach x {8.21 9.71} {
 # Drains on xtb
 # ----------------------------------------------------------------------------
 
-foreach x [list [expr {0.03 + 1.29}] [expr {0.03 + 3 * 1.29}] 8.65 10.15] {
+set drains [list [expr {0.03 + 1.29}] [expr {0.03 + 3 * 1.29}]]
+for {set i 0} {$i < $pmos_count} {incr i} {
+    lappend drains [expr {$pmos_x0 + $i * $pmos_pitch + 0.65}]
+}
+foreach x $drains {
     via1_at [expr {$x + 0.115}] $via_y
 }
-strap 1.215 [expr {$via_y - 0.16}] 10.395 [expr {$via_y + 0.16}] met2
+strap 1.215 [expr {$via_y - 0.16}] [expr {[lindex $drains end] + 0.245}] [expr {$via_y + 0.16}] met2
 
 # ----------------------------------------------------------------------------
 # Gates on xt
 # ----------------------------------------------------------------------------
 
 strap 0.31 [expr {$nmos_top + 0.16}] 5.14 [expr {$nmos_top + 0.39}] met1
-strap 4.5 [expr {$nmos_top + 0.16}] 4.8 13.5 met1
-foreach x {8.40 9.90} {
-    strap $x 12.5 [expr {$x + 0.29}] 13.5 met1
+strap 4.5 [expr {$nmos_top + 0.16}] 4.8 [expr {$gate_bar + 0.3}] met1
+for {set i 0} {$i < $pmos_count} {incr i} {
+    set x [expr {$pmos_x0 + $i * $pmos_pitch + 0.40}]
+    strap $x [expr {$pmos_w + 0.5}] [expr {$x + 0.29}] [expr {$gate_bar + 0.3}] met1
 }
-strap 4.5 13.2 10.19 13.5 met1
+strap 4.5 $gate_bar [expr {$pmos_right - 0.22}] [expr {$gate_bar + 0.3}] met1
 
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
-box 6.0um 13.2um 6.5um 13.5um
+box 6.0um ${gate_bar}um 6.5um [expr {$gate_bar + 0.3}]um
 label xt c met1
 box 6.0um [expr {$via_y - 0.16}]um 6.5um [expr {$via_y + 0.16}]um
 label xtb c met2
@@ -96,8 +119,9 @@ box 9.0um -0.915um 9.5um -0.685um
 label idac c met1
 box 2.0um -0.915um 2.5um -0.685um
 label vss c met1
-strap 12.0 -0.915 12.5 -0.4 met1
-box 12.0um -0.915um 12.5um -0.4um
+set x [expr {$pmos_right + 1.5}]
+strap $x -0.915 [expr {$x + 0.5}] -0.4 met1
+box ${x}um -0.915um [expr {$x + 0.5}]um -0.4um
 label vdd c met1
 
 select top cell

@@ -12,8 +12,15 @@ XMn3 xtb xt vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20
 XMn4 xtb xt vss vss sky130_fd_pr__nfet_01v8 W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * PMOS fed from the DAC, own well on its source
-* L 0.15 has the lowest |Vt| of pfet_01v8, which the headroom at 1.7 V and -40 C needs
-XMp1 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
-XMp2 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=12 L=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
+* L 0.15 has the lowest |Vt| of pfet_01v8. W 160 puts it in weak inversion at
+* 31 uA, which leaves the DAC its compliance at 1.7 V and -40 C.
+XMp1 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMp2 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMp3 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMp4 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMp5 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMp6 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMp7 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMp8 xtb xt idac idac sky130_fd_pr__pfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 .ends
