@@ -138,3 +138,123 @@ library would interfere, and an inout input bit is never set to 1. The
 benches place one calibrator instance and use inputs and outputs only. A
 library that fails to load is only a message in ngspice, so the calibration
 script checks that the library exists before it runs.
+
+15. DAC compliance at code 31
+=============================
+
+At ss_cold the DAC gave 26.5 LSB at code 31 into the amplifier, with 77 mV
+left between the DAC node and the supply, because the amplifier PMOS of
+W 24 at L 0.15 needed about 0.95 V of source-gate voltage at 31 uA. The
+PMOS was widened in two steps, which moves it towards weak inversion and
+lowers that voltage by n Ut ln of the width ratio. Bench ``dac`` on the
+schematic at ss_cold gave the figures in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS width
+     - Code 31
+     - Headroom
+   * - 24 um (first cut)
+     - 26.5 LSB
+     - 77 mV
+   * - 96 um
+     - 29.8 LSB
+     - 129 mV
+   * - 160 um (kept)
+     - 30.2 LSB
+     - 153 mV
+
+The wider PMOS left the margin at code 31 and the frequency shift as they
+were (bench ``margin`` 10.06 worst, bench ``pulling`` 3.17 ppm at ss_cold,
+both schematic). Its eight single-finger devices are drawn with an n-tap
+above and below the row, because a p-diffusion of 20 um would otherwise lie
+more than 15 um from a tap (rule LU.3).
+
+16. XTB below ground at code 31
+===============================
+
+The plan asks for XTB above 0.05 V at code 31, and the first cut dipped to
+-0.057 V (ss_cold) and -0.044 V (ff_hot), bench ``startup`` on the
+schematic. Two more changes were tried. With the PMOS at W 160 (note 15) the
+lowest XTB was -0.056 V at ss_cold. With the NMOS halved to W/L 20, which
+raised the DC level of XT at ff_hot from 0.572 to 0.623 V, it was -0.042 V at
+ff_hot, while the margin at code 31 fell from 10.1 to 8.5 and the settled
+amplitude rose from 1.17 to 1.30 V peak to peak. The NMOS change was not
+kept.
+
+The cause is in the plan's lines themselves. The pseudo-resistor carries no
+DC current, so XTB has the mean of XT, and with C1 equal to C2 it swings as
+far as XT. The XTB valley is therefore near the XT mean less the XT
+amplitude. At ff_hot that mean is 0.46 V in oscillation, so XTB stays above
+0.05 V only below about 0.82 V peak to peak, while the swing line asks for
+0.84 V or more. In class C the NMOS also turns fully on at the XT peak and
+clamps XTB at a few tens of millivolts below ground. The row stays pending
+with its best figure of -0.042 V. At that level the drain junction does not
+conduct.
+
+17. Guard rings and gate contacts of long devices
+=================================================
+
+With the generator's guard ring, the L 20 pseudo-resistor devices had source,
+drain and gate on li1 alone inside an li1 ring, so no terminal could leave
+the ring without met1, and Magic refused an mcon drawn over part of a
+generated li1 strip (a contact may not partially overlap a subcell). The
+devices are drawn without guard rings, which gives met1 on every terminal,
+and one substrate tap strip of the block's own serves the row.
+
+18. Vias in Magic
+=================
+
+A via1 drawn at the cut size of 0.15 um failed Magic's rule via.1a plus
+2 via.4a, because Magic draws a via as its metal overlap and cuts it itself.
+Vias are drawn at 0.26 by 0.32 um, with met1 and met2 extended by 0.03 um
+in one direction for via.5a and met2.5.
+
+19. Alternating gate contacts
+=============================
+
+A pfet_01v8 of L 0.15 with several fingers gets its gate contacts on
+alternate sides, whatever ``botc`` says, so the fingers' gates are not joined
+on one side. The amplifier PMOS is drawn as single-finger devices with their
+contacts on top.
+
+20. Progress lines held in a pipe
+=================================
+
+The calibrator's progress lines reached the console of ``make calibrate``
+only at the end of the 20-minute transient, because ngspice's standard
+output is block-buffered into a pipe. ngspice runs under ``stdbuf -oL``.
+
+21. Temperature witness
+=======================
+
+With the amplifier's own threshold no longer probed, bench ``pulling`` shows
+that a temperature step took effect by a diode-connected NMOS of the bench.
+At 1 uA it moved by only 0.10 V from -40 to 125 C, so a required move of
+0.1 V failed by a hair. At 100 nA it moves by 0.14 V, and 0.05 V is
+required.
+
+22. Follower offset at the planned sizes
+========================================
+
+With W 20 L 0.3 followers and W 4 L 2 pull-ups, 300 mismatch samples of
+bench ``detector_offset`` at tt gave a sigma of 4.1 mV on the schematic and
+4.25 mV extracted, so three sigma (12.7 mV) exceeded the 10.5 mV that the
+threshold budget leaves the followers, and the fixed 20 samples on the
+layout reached 11.9 mV. The followers and their pull-ups both contribute.
+The followers are now W 40 L 0.45, drawn as two halves of W 20 in wells of
+their own, and the pull-ups W 11 L 4, which still carry 0.59 uA (0.37 V/us
+on the hold capacitor). Sigma fell to 2.19 mV over 300 samples. Both
+follower outputs rose by 27 to 60 mV, and the pull-up headroom at ss_cold
+fell from 0.25 to 0.23 V. The trip amplitude stayed at 0.687 to 0.703 V over
+the corners (bench ``sensing``, schematic).
+
+23. Length of a snaked resistor
+===============================
+
+The resistor generator counts the turns of a snake in its length, while the
+extraction counts only the straight fingers. Snakes drawn with ``l 9.03``
+extracted at 307 um each, and LVS failed on the series chain of the mean
+filter (921 against 1,020 um). Fingers of 10 um extract at 340.1 um, as in
+the schematic.

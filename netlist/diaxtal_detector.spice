@@ -8,13 +8,18 @@
 * Valley follower
 * ----------------------------------------------------------------------------
 
-* W/L 67 at L 0.3, own well on the source
+* W/L 89 at L 0.45 in two halves, each in its own well on the source
 * L 0.15 would leave only 0.1 V of Vsg at ff and 125 C, too low for the
-* comparator inputs, while L 0.3 still keeps the pull-up in saturation at
+* comparator inputs. The first cut at W 20 and L 0.3 gave 4.1 mV of offset
+* sigma against the replica, so the area was tripled at nearly the same Vsg
+* (0.80 V at tt, 0.97 V at ss_cold), which keeps the pull-up in saturation at
 * ss, 1.7 V and -40 C with the XT mean of code 31.
-XMv    vss   xt    valley valley sky130_fd_pr__pfet_01v8 W=20 L=0.3 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* half a pbias unit, 0.6 uA in simulation: 0.38 V/us of slew on the hold capacitor
-XMvsrc valley pbias vdd vdd     sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMva   vss   xt    valley valley sky130_fd_pr__pfet_01v8 W=20 L=0.45 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMvb   vss   xt    valley valley sky130_fd_pr__pfet_01v8 W=20 L=0.45 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* half a pbias unit, 0.59 uA in simulation: 0.37 V/us of slew on the hold
+* capacitor. W 11 at L 4 carries the current of W 4 at L 2 with 5.5 times
+* the area, which cuts its share of the offset.
+XMvsrc valley pbias vdd vdd     sky130_fd_pr__pfet_01v8 W=11 L=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
 * hold, 1.57 pF
 XCv    valley vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
@@ -32,18 +37,12 @@ XCf  xt_lp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 * Replica follower
 * ----------------------------------------------------------------------------
 
-* Kept identical to the valley follower, capacitor included, because both are
-* interdigitated in the layout and the comparator reads their difference.
-XMr    vss   xt_lp replica replica sky130_fd_pr__pfet_01v8 W=20 L=0.3 ad=5.8 as=5.8 pd=40.6 ps=40.6
-XMrsrc replica pbias vdd vdd     sky130_fd_pr__pfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Kept identical to the valley follower, capacitor included, because the
+* comparator reads their difference. The halves are drawn A B B A between
+* dummies tied to vdd, which LVS drops as shorted.
+XMra   vss   xt_lp replica replica sky130_fd_pr__pfet_01v8 W=20 L=0.45 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMrb   vss   xt_lp replica replica sky130_fd_pr__pfet_01v8 W=20 L=0.45 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMrsrc replica pbias vdd vdd     sky130_fd_pr__pfet_01v8 W=11 L=4 ad=3.19 as=3.19 pd=22.58 ps=22.58
 XCr    replica vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
-
-Cw_xt      xt      vss 20f
-Cw_xt_lp   xt_lp   vss 10f
-Cw_valley  valley  vss 15f
-Cw_replica replica vss 15f
 .ends
