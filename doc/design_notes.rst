@@ -258,3 +258,24 @@ extraction counts only the straight fingers. Snakes drawn with ``l 9.03``
 extracted at 307 um each, and LVS failed on the series chain of the mean
 filter (921 against 1,020 um). Fingers of 10 um extract at 340.1 um, as in
 the schematic.
+
+24. Taps of the DAC array
+=========================
+
+The first drawn DAC had n-tap strips only above and below its unit array,
+and Magic's full rules found 90 places where p-diffusion lay more than
+15 um from an n-tap (LU.3). Tap strips on both sides now close a ring
+around the array.
+
+25. Code inverters at L 0.5
+===========================
+
+At L 0.15 the code inverters' gate and drain contacts could not be wired
+side by side on met1. The inverters are drawn at L 0.5 with the same widths,
+which only slows the code edges, against a wait of 32 us.
+
+26. Mismatch samples at one corner
+==================================
+
+A row with ``samples = 20`` and no ``corners`` key ran its samples at tt
+alone. Every mismatch row now names the three corners.

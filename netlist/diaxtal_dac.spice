@@ -9,13 +9,14 @@
 XMref iref iref vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * keeps code switching kicks off the shared gate line, 46 kohm, 0.2 us with the unit gates
 XRfilt iref pbias vss sky130_fd_pr__res_high_po w=0.35 l=50
-Cw_pbias pbias vss 30f
 
 * nbias copy
 XMnsrc nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * W/L 1 at 1 uA, gate near 0.6 V
 XMndio nbias nbias vss vss sky130_fd_pr__nfet_01v8 W=4 L=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Cw_nb nbias vss 10f
+
+* The units, the reference diode and the nbias copy share one common-centroid
+* array inside a ring of shorted dummies, which LVS drops and this netlist omits.
 
 * segment 4, 16 units
 XU4a  s4 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
@@ -58,17 +59,18 @@ XU1b  s1 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 p
 * segment 0, 1 unit
 XU0a  s0 pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* code inverters, minimum size
-XIn4 cn4 code4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp4 cn4 code4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIn3 cn3 code3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp3 cn3 code3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIn2 cn2 code2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp2 cn2 code2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIn1 cn1 code1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp1 cn1 code1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XIn0 cn0 code0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XIp0 cn0 code0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* code inverters, minimum width
+* L 0.5 leaves room for the gate and drain contacts side by side in the layout.
+XIn4 cn4 code4 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp4 cn4 code4 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIn3 cn3 code3 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp3 cn3 code3 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIn2 cn2 code2 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp2 cn2 code2 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIn1 cn1 code1 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp1 cn1 code1 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XIn0 cn0 code0 vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XIp0 cn0 code0 vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * series switches, sized for under 15 mV at full segment current
 * L 0.5 keeps the leakage of off switches at ff and 125 C well under one LSB.
@@ -80,11 +82,4 @@ XS2 idac cn2   s2 vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 
 XS1 idac cn1   s1 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS0 idac cn0   s0 vdd sky130_fd_pr__pfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wire estimates
-Cw_s4 s4 vss 40f
-Cw_s3 s3 vss 20f
-Cw_s2 s2 vss 10f
-Cw_s1 s1 vss 5f
-Cw_s0 s0 vss 5f
-Cw_idac idac vss 20f
 .ends

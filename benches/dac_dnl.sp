@@ -1,0 +1,54 @@
+dac_dnl: DAC steps over all 32 codes at the amplifier's code-31 voltage
+* ----------------------------------------------------------------------------
+* dac_dnl.sp    DAC differential nonlinearity at a held output
+* ----------------------------------------------------------------------------
+
+.include bench/reference.spice
+.include bench/code_fixed.spice
+.option num_threads=1
+.param code=0
+
+* The amplifier leaves 0.530 V of headroom at code 31 at tt, 0.153 V at ss_cold
+* and 1.009 V at ff_hot (bench dac, drawn amplifier), picked here by the
+* corner's supply. The output is held there at every code, so each step is
+* read at the lowest compliance of the search and apart from the amplifier.
+.param headroom={vdd < 1.75 ? 0.153 : (vdd > 1.85 ? 1.009 : 0.530)}
+
+* supply, reference and code
+Vdd vdd 0 {vdd}
+Xref iref diaxtal_reference
+Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code={code}
+
+Xdac iref code4 code3 code2 code1 code0 idac pbias nbias vdd 0 diaxtal_dac
+
+* hold source through 100 ohm, 3 mV at full scale
+Rhold idac hold 100
+Vhold hold 0 {vdd - headroom}
+
+.control
+let current = vector(32)
+let k = 0
+while k < 32
+  alterparam code = $&k
+  reset
+  * Old plots go first, so a failed operating point cannot leave a stale current.
+  destroy all
+  op
+  let current[k] = i(vhold)
+  let k = k + 1
+end
+
+let lsb = (current[31] - current[0]) / 31
+if lsb > 0
+  let steps = (current[1,31] - current[0,30]) / lsb
+  let dnl_max_lsb = vecmax(abs(steps - 1))
+  let step_min_lsb = vecmin(steps)
+  let lsb_ua = lsb * 1e6
+  echo "dnl_max_lsb = $&dnl_max_lsb"
+  echo "step_min_lsb = $&step_min_lsb"
+  echo "lsb_ua = $&lsb_ua"
+else
+  echo "error: full-scale step is not positive"
+end
+.endc
+.end
