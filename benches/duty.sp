@@ -49,6 +49,7 @@ Camp   xt     0      0.4p
 
 Xsq    xt sq trip trip pbias nbias vdd_sq 0 diaxtal_squarer
 Xbuf   sq 0 0 vdd_sq vdd_sq clk sky130_fd_sc_hd__clkbuf_1
+Cw_sq  sq     0      10f
 Xload  clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire  clk    0      50f
 

@@ -22,6 +22,7 @@ Xdet  xt valley replica pbias nbias vdd 0 diaxtal_detector
 Xcmp  valley replica above pbias nbias vdd 0 diaxtal_comparator
 Xsq   xt sq trip trip pbias nbias vdd 0 diaxtal_squarer
 Xbuf  sq 0 0 vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
+Cw_sq sq 0 10f
 Xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire clk_out 0 50f
 
@@ -50,6 +51,7 @@ Csamp sxt 0 0.4p
 * signal reaches the replica gate through the capacitor.
 Xssq sxt ssq sgate strip spbias snbias vdd 0 diaxtal_squarer
 Xsbuf ssq 0 0 vdd vdd sclk sky130_fd_sc_hd__clkbuf_1
+Cw_ssq ssq 0 10f
 Lsbreak strip sgate 1e9
 Csinj sgate sinj 1
 Vsinj sinj 0 dc 0 ac 1

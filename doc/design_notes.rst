@@ -183,15 +183,20 @@ ff_hot, while the margin at code 31 fell from 10.1 to 8.5 and the settled
 amplitude rose from 1.17 to 1.30 V peak to peak. The NMOS change was not
 kept.
 
-The cause is in the plan's lines themselves. The pseudo-resistor carries no
-DC current, so XTB has the mean of XT, and with C1 equal to C2 it swings as
-far as XT. The XTB valley is therefore near the XT mean less the XT
-amplitude. At ff_hot that mean is 0.46 V in oscillation, so XTB stays above
-0.05 V only below about 0.82 V peak to peak, while the swing line asks for
-0.84 V or more. In class C the NMOS also turns fully on at the XT peak and
-clamps XTB at a few tens of millivolts below ground. The row stays pending
-with its best figure of -0.042 V. At that level the drain junction does not
-conduct.
+The cause is the drive at code 31. About twice the 31 uA of DC current is
+available as fundamental current, while the crystal at 0.41 V peak needs
+only 45 uS times 0.41 V, near 18 uA. The swing therefore grows until XTB
+bottoms and the NMOS enters triode at the XT peak, which clamps XTB a few
+tens of millivolts below ground at every corner. A margin of 5 at ss,
+1.7 V and 125 C needs 226 uS, and with at most 1/(n Ut), near 22 per volt,
+of gm per unit current that takes at least 10.1 uA at code 31. A swing that
+does not clip at ff_hot, where the XT mean is 0.46 V, allows at most about
+9.2 uA of DC current in deep class C. The two bounds leave no current that
+meets both, so the row is out of reach with this architecture (the NMOS-side
+starving of the plan changes that analysis and was not tried). Extra
+capacitance on XTB does not help, because XTB still bottoms. The row stays
+pending with its best figure of -0.042 V. At that level the drain junction
+does not conduct.
 
 17. Guard rings and gate contacts of long devices
 =================================================

@@ -17,4 +17,7 @@ Xsq   xt sq trip trip pbias nbias vdd vss diaxtal_squarer
 * the drawn squarer. Smallest clock buffer, near 1.3 uA into a clkbuf_4
 * input and 50 fF.
 Xbuf  sq vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
+
+* route from the squarer to the buffer, about 70 um of met1 and met2
+Cw_sq sq vss 10f
 .ends
