@@ -1,5 +1,5 @@
 * comparator_cm.sp    comparator trip, hysteresis and common-mode range
-.include bench/reference.spice
+.include benches/conditions/reference.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------

@@ -3,8 +3,8 @@ dac: DAC current and headroom into the amplifier at DC
 * dac.sp    DAC current and compliance with the amplifier as load
 * ----------------------------------------------------------------------------
 
-.include bench/reference.spice
-.include bench/code_fixed.spice
+.include benches/conditions/reference.spice
+.include benches/conditions/code_fixed.spice
 .option num_threads=1
 .param code=31
 

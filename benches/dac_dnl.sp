@@ -3,8 +3,8 @@ dac_dnl: DAC steps over all 32 codes at the amplifier's code-31 voltage
 * dac_dnl.sp    DAC differential nonlinearity at a held output
 * ----------------------------------------------------------------------------
 
-.include bench/reference.spice
-.include bench/code_fixed.spice
+.include benches/conditions/reference.spice
+.include benches/conditions/code_fixed.spice
 .option num_threads=1
 .param code=0
 

@@ -3,7 +3,7 @@ detector_offset: follower offset at equal DC inputs
 * detector_offset.sp    valley against replica output with XT at DC
 * ----------------------------------------------------------------------------
 
-.include bench/reference.spice
+.include benches/conditions/reference.spice
 .include netlist/diaxtal_comparator.spice
 .option num_threads=1
 

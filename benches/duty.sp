@@ -3,8 +3,8 @@ Squarer duty cycle from a 12 MHz sine at XT
 * duty.sp    squarer duty cycle at 12 MHz
 * ----------------------------------------------------------------------------
 
-.include bench/pins.spice
-.include bench/reference.spice
+.include benches/conditions/pins.spice
+.include benches/conditions/reference.spice
 .option num_threads=1
 * Tight truncation control puts enough points on the clk_out edges that a
 * 1 ns step gives the duty cycle of a 0.1 ns one within 0.01 %, in a fifth

@@ -5,7 +5,7 @@ margin: negative resistance at code 31, real crystal
 
 .option num_threads=1
 .param code=31 c0=4p
-.include bench/margin_fixture.spice
+.include benches/conditions/margin_fixture.spice
 
 .control
 set wr_singlescale

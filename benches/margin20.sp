@@ -5,7 +5,7 @@ margin20: negative resistance at code 31, 20 MHz crystal
 
 .option num_threads=1
 .param code=31 c0=3.5p
-.include bench/margin_fixture.spice
+.include benches/conditions/margin_fixture.spice
 
 .control
 set wr_singlescale

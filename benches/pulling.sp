@@ -5,7 +5,7 @@ pulling: loop frequency over temperature and supply at fixed codes
 
 .option num_threads=1
 .param code=31 c0=4p
-.include bench/margin_fixture.spice
+.include benches/conditions/margin_fixture.spice
 
 * ----------------------------------------------------------------------------
 * Amplifier transconductance beside the macro

@@ -1,5 +1,5 @@
 * sensing_step.sp    detector tracking of an XT step as at a code change
-.include bench/reference.spice
+.include benches/conditions/reference.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * sensing_sweep.sp    detector and comparator under a slow XT amplitude ramp
-.include bench/reference.spice
+.include benches/conditions/reference.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------

@@ -1,5 +1,5 @@
 * sensing_trip.sp    trip amplitude under a one-way XT amplitude ramp
-.include bench/reference.spice
+.include benches/conditions/reference.spice
 .option num_threads=1
 
 * ----------------------------------------------------------------------------

@@ -3,8 +3,8 @@ Squarer clock start from a supply ramp
 * squarer_startup.sp    clock start after power-up
 * ----------------------------------------------------------------------------
 
-.include bench/pins.spice
-.include bench/reference.spice
+.include benches/conditions/pins.spice
+.include benches/conditions/reference.spice
 .option num_threads=1
 .option trtol=1
 

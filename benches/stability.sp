@@ -3,10 +3,10 @@ stability: loop gain of the self-bias loops at code 31
 * stability.sp    loop gain of the self-bias loops, motional arm open
 * ----------------------------------------------------------------------------
 
-.include bench/crystal.spice
-.include bench/pins.spice
-.include bench/reference.spice
-.include bench/code_fixed.spice
+.include benches/conditions/crystal.spice
+.include benches/conditions/pins.spice
+.include benches/conditions/reference.spice
+.include benches/conditions/code_fixed.spice
 .option num_threads=1
 
 * supply and reference

@@ -4,10 +4,10 @@ startup: power-up at code 31 on the scaled arm
 * ----------------------------------------------------------------------------
 
 .include netlist/diaxtal_core.spice
-.include bench/crystal.spice
-.include bench/pins.spice
-.include bench/reference.spice
-.include bench/code_fixed.spice
+.include benches/conditions/crystal.spice
+.include benches/conditions/pins.spice
+.include benches/conditions/reference.spice
+.include benches/conditions/code_fixed.spice
 .option num_threads=1
 
 * supply ramp and reference

@@ -284,3 +284,34 @@ which only slows the code edges, against a wait of 32 us.
 
 A row with ``samples = 20`` and no ``corners`` key ran its samples at tt
 alone. Every mismatch row now names the three corners.
+
+27. Abutting guard rings in the squarer
+=======================================
+
+Generated devices placed with their guard rings touching were refused by
+Magic, because the ring contacts of two subcells overlapped. The rings now
+stand 0.3 um apart and are joined by li1 and the rails.
+
+28. Top plate of the coupling capacitor
+=======================================
+
+The met3 via of net ``in`` came 1.13 um from the coupling capacitor's top
+plate, against the 1.34 um of rule capm.11. The capacitor was moved by
+0.5 um. The schematic now names the top plate first (``XCc in xt``), as the
+extraction does, so the bottom plate and its substrate capacitance sit on XT
+and the ``Cw_plate`` estimate is gone.
+
+29. Short snakes in the squarer filters
+=======================================
+
+A snaked resistor extracts about 3 um shorter than its fingers add up to,
+so the 215 um filter resistor came out at 212.0 um, outside the 1 %
+tolerance of LVS. The fingers are drawn longer (l 36.33 and 45.23), which
+extracts at 214.5 and 540.0 um.
+
+30. Trip bench speed
+====================
+
+At 50 kHz the main stage's output lagged the input, which put 9 mV on each
+edge of bench ``squarer_trip``. At 5 kHz the delay adds 0.2 to 0.3 mV
+(figure ``edge_offset_mv``).

@@ -6,9 +6,9 @@
 
 * coupling, 22.4 x 22.4, 1.0 pF
 * over ten times the input node, so 93 % of XT reaches the gate
-XCc xt in sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* bottom-plate estimate, drawn on the pin side where it does no harm
-Cw_plate xt vss 50f
+* The bottom plate is on xt, where its substrate capacitance does no harm,
+* so the top plate comes first here.
+XCc in xt sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 
 * bias resistor from the replica, 2.5 Mohm
 * 2.7 us with Cc: the clock runs within 8 us of power-up, and 12 MHz passes
@@ -29,6 +29,7 @@ XCfn nm    vss    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
 * gain device, trip set by its Vgs at the load current
 * W/L 4 at 4 uA, near weak inversion for the most gm; L 1 for matching
+* Drawn as two W 2 halves on either side of XRn, with dummies at the ends.
 XMn  out in sn vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink, 8 nbias units at W 32 L 4
@@ -57,10 +58,4 @@ XRs  rsn nm vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=
 XRp1 trip pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRp2 trip pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
-* wire estimates
-Cw_in   in   vss 5f
-Cw_out  out  vss 5f
-Cw_trip trip vss 5f
-Cw_sn   sn   vss 2f
-Cw_rsn  rsn  vss 2f
 .ends

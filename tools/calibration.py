@@ -41,8 +41,8 @@ def includes(header, netlist, *bench):
 
 def transient_deck(header, netlist, library, supply):
     return f"""calibration: whole circuit from power-up, scaled arm, calibrator in d_cosim
-{includes(header, netlist, "netlist/diaxtal_core.spice", "bench/crystal.spice", "bench/pins.spice",
-          "bench/reference.spice", "bench/clock.spice", "bench/calibrator.spice")}
+{includes(header, netlist, "netlist/diaxtal_core.spice", "benches/conditions/crystal.spice", "benches/conditions/pins.spice",
+          "benches/conditions/reference.spice", "benches/conditions/clock.spice", "benches/conditions/calibrator.spice")}
 .option num_threads=1
 
 * supply ramp, reference and reset
@@ -96,7 +96,7 @@ def ac_deck(header, netlist, code):
     return f"""calibration: negative resistance at the locked code, real crystal
 .option num_threads=1
 .param code={code} c0={crystal.arm("real")["C0"]:g}
-{includes(header, netlist, "bench/margin_fixture.spice")}
+{includes(header, netlist, "benches/conditions/margin_fixture.spice")}
 
 * temperature witness, a diode-connected NMOS of the bench at 100 nA
 Iwit vdd witness 100n

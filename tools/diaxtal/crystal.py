@@ -5,7 +5,7 @@
 import re
 from pathlib import Path
 
-CRYSTAL_FILE = Path(__file__).resolve().parents[2] / "bench" / "crystal.spice"
+CRYSTAL_FILE = Path(__file__).resolve().parents[2] / "benches" / "conditions" / "crystal.spice"
 
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
 

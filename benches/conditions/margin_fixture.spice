@@ -3,10 +3,10 @@
 * ----------------------------------------------------------------------------
 
 .include netlist/diaxtal_core.spice
-.include bench/crystal.spice
-.include bench/pins.spice
-.include bench/reference.spice
-.include bench/code_fixed.spice
+.include benches/conditions/crystal.spice
+.include benches/conditions/pins.spice
+.include benches/conditions/reference.spice
+.include benches/conditions/code_fixed.spice
 
 * supply and reference
 Vdd vdd 0 {vdd}

@@ -79,7 +79,7 @@ Every analog leaf is one hand-written SPICE subcircuit in `netlist/`, on nfet_01
 | diaxtal_comparator | valley replica above pbias nbias vdd vss | NMOS pair whose sources are joined by a 205 kohm res_high_po that carries 1 uA, folded output, small hysteresis |
 | diaxtal_squarer | xt clk_out pbias nbias vdd vss | 1 pF coupling into a current-limited NMOS stage biased from a non-switching replica, into sky130_fd_sc_hd__clkbuf_1 |
 
-The calibrator is `rtl/diaxtal_calibrator.sv`. It runs in ngspice through d_cosim with Verilator, from the wrapper `rtl/diaxtal_calibrator_cosim.sv`, and `bench/calibrator.spice` places it with its bridges and one sky130_fd_sc_hd__buf_1 per code bit. Its ports are listed in the table below.
+The calibrator is `rtl/diaxtal_calibrator.sv`. It runs in ngspice through d_cosim with Verilator, from the wrapper `rtl/diaxtal_calibrator_cosim.sv`, and `benches/conditions/calibrator.spice` places it with its bridges and one sky130_fd_sc_hd__buf_1 per code bit. Its ports are listed in the table below.
 
 | Port | Width | Direction | Description |
 |---|---|---|---|
@@ -95,7 +95,7 @@ A wait passes when the synchronised `above` is high on each of its last four cyc
 
 ## 3. Benches
 
-The benches are ngspice decks in `benches/`, with the bench conditions in `bench/`. The calibration bench is the script `tools/calibration.py`, which writes and runs its own decks. Post-processing of the decks is in `tools/measure.py` and `tools/diaxtal/`. The benches are listed in the table below.
+The benches are ngspice decks in `benches/`, with the bench conditions in `benches/conditions/`. The calibration bench is the script `tools/calibration.py`, which writes and runs its own decks. Post-processing of the decks is in `tools/measure.py` and `tools/diaxtal/`. The benches are listed in the table below.
 
 | Bench | What it runs |
 |---|---|
