@@ -11,7 +11,7 @@ PYTHON  ?= python3
 include mk/logic.mk
 include mk/layout.mk
 
-.PHONY: all deps check-kit sim calibrate crossings test test-measure signoff clean
+.PHONY: all deps check-kit sim calibrate crossings figures test test-measure signoff clean
 
 all: cosim layout
 
@@ -58,6 +58,10 @@ crossings: deps check-kit cosim layout
 			--out $(BUILD)/crossings/calibration_$$corner || status=1; \
 	done; \
 	exit $$status
+
+# The layout picture in doc/figures is committed, made by this target.
+figures: layout
+	$(PYTHON_EXE) tools/plot_layout.py $(GDS_DIR) doc/figures/drawn_core.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off
