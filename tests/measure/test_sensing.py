@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from tools.diaxtal import sensing as s
+from tools.diaxtal import sensing_post
 from tools.diaxtal.waveform import MeasureError
 
 PERIOD = 1 / 12e6
@@ -193,3 +194,39 @@ def test_static_hysteresis_known_answer():
     assert s.static_hysteresis(fast, 3e3, slow, 0.5e3) == pytest.approx(static, rel=1e-9)
     with pytest.raises(MeasureError):
         s.static_hysteresis(slow, 0.5e3, fast, 3e3)
+
+
+# ----------------------------------------------------------------------------
+# Trip bench
+# ----------------------------------------------------------------------------
+
+def write_trip_record(folder, when, flag_before=0.0, stop=20e-6):
+    t = np.arange(0, stop, PERIOD / 40)
+    xt, vpp = ramp_sine(t, 0.55, 0.85)
+    above = np.where(t >= when, 1.8, flag_before)
+    lines = ["time v(vdd) v(xt) v(above)"]
+    lines += [f"{a:.9e} 1.8 {b:.9e} {c:.9e}" for a, b, c in zip(t, xt, above)]
+    (folder / "sensing_trip.dat").write_text("\n".join(lines) + "\n")
+    return float(np.interp(when, t, vpp))
+
+
+@pytest.mark.parametrize("when", [9e-6, 15e-6])
+def test_trip_bench_known_answer(tmp_path, monkeypatch, when):
+    expected = write_trip_record(tmp_path, when)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    (name, value), = sensing_post.trip()
+    assert name == "trip_vpp"
+    assert value == pytest.approx(expected, abs=0.01)
+
+
+def test_trip_bench_flag_high_before_ramp(tmp_path, monkeypatch):
+    write_trip_record(tmp_path, 12e-6, flag_before=1.8)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        sensing_post.trip()
+
+
+def test_trip_bench_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(MeasureError):
+        sensing_post.trip()

@@ -30,6 +30,17 @@ def supply_of(data):
 # Amplitude ramp
 # ----------------------------------------------------------------------------
 
+def rising_trip(data, stop):
+    """XT amplitude and time of the rise of above, which must start low."""
+    t = column(data, "time")
+    above = column(data, "v(above)")
+    supply = supply_of(data)
+    start_flag = s.mean_between(t, above, RAMP_START - 1e-6, RAMP_START)
+    if start_flag > 0.1 * supply:
+        raise MeasureError(f"above is {start_flag:.3g} V before the ramp, not low")
+    return s.trip_amplitude(t, column(data, "v(xt)"), above, supply, PERIOD, RAMP_START, stop, 1)
+
+
 def sweep():
     figures = []
     data = table("sensing_sweep.dat")
@@ -39,11 +50,7 @@ def sweep():
     replica = column(data, "v(replica)")
     above = column(data, "v(above)")
     supply = supply_of(data)
-
-    start_flag = s.mean_between(t, above, RAMP_START - 1e-6, RAMP_START)
-    if start_flag > 0.1 * supply:
-        raise MeasureError(f"above is {start_flag:.3g} V before the ramp, not low")
-    trip_up, when_up = s.trip_amplitude(t, xt, above, supply, PERIOD, RAMP_START, RAMP_TURN, 1)
+    trip_up, when_up = rising_trip(data, RAMP_TURN)
     trip_down, when_down = s.trip_amplitude(t, xt, above, supply, PERIOD, RAMP_TURN, RAMP_STOP, -1)
 
     before = (when_up - 1e-6, when_up)
@@ -78,17 +85,9 @@ def sweep():
 
 
 def trip():
-    figures = []
     data = table("sensing_trip.dat")
-    t = column(data, "time")
-    above = column(data, "v(above)")
-    supply = supply_of(data)
-    start_flag = s.mean_between(t, above, RAMP_START - 1e-6, RAMP_START)
-    if start_flag > 0.1 * supply:
-        raise MeasureError(f"above is {start_flag:.3g} V before the ramp, not low")
-    trip_up, _ = s.trip_amplitude(t, column(data, "v(xt)"), above, supply, PERIOD, RAMP_START, t[-1], 1)
-    figures.append(("trip_vpp", trip_up))
-    return figures
+    trip_up, _ = rising_trip(data, column(data, "time")[-1])
+    return [("trip_vpp", trip_up)]
 
 
 # ----------------------------------------------------------------------------
