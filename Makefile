@@ -43,20 +43,18 @@ calibrate: deps check-kit cosim layout
 # every crossing and the whole calibration at the two passive ones. Their
 # figures are recorded in doc/design_review.rst.
 CROSSINGS        := ff_hot_low ss_cold_low ff_hot_high
+space           := $(empty) $(empty)
+comma           := ,
 CROSSING_CONFIG  := signoff/crossings/diaxtal_crossings.toml
 CROSSING_BENCHES := margin dac startup trip duty
 
 crossings: deps check-kit cosim layout
 	mkdir -p $(BUILD)/crossings
 	status=0; \
-	for corner in $(CROSSINGS); do \
-		signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $$corner --samples 0 \
-			--out $(BUILD)/crossings/$$corner || status=1; \
-	done; \
-	for corner in ss_cold_low ff_hot_high; do \
-		signoff sim $(CROSSING_CONFIG) calibration --corner $$corner \
-			--out $(BUILD)/crossings/calibration_$$corner || status=1; \
-	done; \
+	signoff sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+		--samples 0 --out $(BUILD)/crossings/benches || status=1; \
+	signoff sim $(CROSSING_CONFIG) calibration --corner ss_cold_low,ff_hot_high \
+		--out $(BUILD)/crossings/calibration || status=1; \
 	exit $$status
 
 # The layout picture in doc/figures is committed, made by this target.
