@@ -9,11 +9,12 @@ startup: power-up at code 31 on the scaled arm
 .include benches/conditions/reference.spice
 .include benches/conditions/code_fixed.spice
 .option num_threads=1
+.param code=31
 
 * supply ramp and reference
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Xref iref diaxtal_reference_ramp
-Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code=31
+Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code={code}
 
 * macro and its output load
 Xcore xt xtb iref code4 code3 code2 code1 code0 above clk_out vdd 0 diaxtal_core
