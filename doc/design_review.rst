@@ -243,12 +243,15 @@ changes. The cases are listed in the table below.
 5. Crossings outside CI
 =======================
 
-Each block's shortest bench was run once outside CI at three crossings that
-the specification's ranges allow: ff_hot_low (ff, 1.7 V, 125 C, low
-resistors and capacitors), ss_cold_low (ss, 1.7 V, -40 C, low resistors and
-capacitors) and ff_hot_high (ff, 1.9 V, 125 C, high resistors and
-capacitors). The slow and cold case is the CI corner ss_cold. The figures
-are listed in the table below (``signoff sim`` on the schematic).
+Each block's shortest bench is run outside CI by ``make crossings`` at three
+crossings that the specification's ranges allow: ff_hot_low (ff, 1.7 V,
+125 C, low resistors and capacitors), ss_cold_low (ss, 1.7 V, -40 C, low
+resistors and capacitors) and ff_hot_high (ff, 1.9 V, 125 C, high resistors
+and capacitors). The slow and cold case is the CI corner ss_cold. The
+figures are listed in the table below, from ``make crossings`` on the
+extracted core (the five drawn leaves extracted, the comparator and the kit
+cells from their schematics), without mismatch samples. The earlier run on
+the schematic is given in brackets where a figure moved.
 
 .. list-table::
    :header-rows: 1
@@ -259,42 +262,182 @@ are listed in the table below (``signoff sim`` on the schematic).
      - ss_cold_low
      - ff_hot_high
    * - margin at code 31, at the corner's temperature
-     - 10.05
-     - 14.94
-     - 10.06
+     - 10.08 (10.05)
+     - 14.34 (14.94)
+     - 10.08 (10.06)
    * - DAC code 31 into the amplifier
      - 30.9 LSB
-     - 26.5 LSB
-     - 30.9 LSB
+     - 30.2 LSB (26.5)
+     - 31.0 LSB (30.9)
    * - settled XT at code 31, lowest XTB
      - 1.21 V, -0.045 V
-     - 1.42 V, -0.057 V
-     - 1.18 V, -0.045 V
+     - 1.40 V (1.42), -0.055 V (-0.057)
+     - 1.18 V, -0.044 V (-0.045)
    * - start-up to 0.5 V, clk_out steady
-     - 9.3 us, 8.6 us
-     - 9.1 us, 8.6 us
-     - 9.6 us, 9.4 us
+     - 10.7 us (9.3), 10.0 us (8.6)
+     - 8.9 us (9.1), 8.6 us
+     - 9.7 us (9.6), 9.6 us (9.4)
    * - trip amplitude
      - 0.679 V
-     - 0.569 V
+     - 0.570 V (0.569)
      - 0.842 V
-   * - valley and replica at the trip
-     - 0.679 V, 0.891 V
-     - 1.137 V, 1.322 V
-     - 0.608 V, 0.892 V
    * - duty at 0.5 V peak to peak
-     - 50.1 %
-     - 49.7 %
-     - 50.0 %
+     - 48.0 % (50.1)
+     - 48.8 % (49.7)
+     - 47.9 % (50.0)
 
 Every block works at the crossings. The threshold follows the resistor
 corner, because the offset current is the bench reference and does not
-track the resistor. The trip therefore spreads from 0.569 to 0.842 V over the
-passive crossings against 0.687 to 0.703 V at the CI corners, and the second
-crossing lies above the 0.83 V of row ``threshold``. The whole circuit was
-calibrated at both passive crossings (bench ``calibration``, outside CI). It
-locked on code 9 at 0.617 V peak to peak (ss_cold_low, margin 4.75 at the
-code) and on code 18 at 0.850 V (ff_hot_high, margin 6.25), so the locked
-amplitude row holds at both.
+track the resistor. The trip therefore spreads from 0.570 to 0.842 V over
+the passive crossings, and the second crossing lies above the 0.83 V of row
+``threshold``. The duty cycle fell by 1 to 2 % with the drawn squarer and
+the route estimate to the buffer, and stays inside 45 to 55 %.
+
+The whole circuit was calibrated at both passive crossings on the schematic
+(bench ``calibration``, outside CI). It locked on code 9 at 0.617 V peak to
+peak (ss_cold_low, margin 4.75 at the code) and on code 18 at 0.850 V
+(ff_hot_high, margin 6.25), so the locked amplitude row held at both. That
+calibration was not rerun on the extracted core, because each run takes
+about an hour of CPU there and was stopped to leave the cores to the CI run.
 Both crossings stay open in ``signoff/pending`` (key ``crossings``) until
 the threshold is made to track the resistor or the rows are shown to hold.
+
+6. Cases from the reading of the first whole circuit and the drawn core
+=======================================================================
+
+The first whole circuit was read as netlists and calibration transients
+(cases V1 to V4), and the work on the drawn core and the model was read by
+one reviewer with the plan and the current design (cases W1 to W5). Figures
+in this section come from the clean-clone run named in the README, on the
+extracted core, unless a case names another run. The cases are listed in the
+table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - V1
+     - The duty row passes its 20 samples, but three sigma about the mean
+       came near 45.4 % at the worst corner before any layout parasitics.
+     - medium
+     - The squarer's trip error is held to 15 mV by a row of its own, and
+       the duty spread has a row of its own.
+     - Row ``duty_cycle_spread`` (3 sigma about the mean over 20 samples at
+       every corner and amplitude): @@V1@@. Row ``trip_error`` of the
+       squarer's configuration: @@V1B@@.
+   * - V2
+     - The code is held while the die heats, and gm at a fixed current
+       falls, so a code locked cold loses margin hot (3.61 at ss_cold's
+       code 10 at 125 C on the schematic).
+     - low
+     - None needed. The margin at the locked code is taken at -40, 27 and
+       125 C inside the calibration bench.
+     - Row ``margin_locked_drift`` (at least 2): @@V2@@.
+   * - V3
+     - Only the squarer had been through mismatch.
+     - medium
+     - Every drawn block has a configuration with one mismatch row of 20
+       fixed-seed samples at each corner, and the trip amplitude has a short
+       bench with 20 samples.
+     - The five block configurations (README, section 3) and row
+       ``threshold_mismatch``: @@V3@@.
+   * - V4
+     - Three scripts parsed bench output, and the bench conditions sat in
+       a folder beside the decks with a near name.
+     - low
+     - ``tools/measure.py`` is the one post-processing entry point, and the
+       conditions are in ``benches/conditions/``.
+     - Every ``post`` line of ``signoff/diaxtal.toml``.
+   * - W1
+     - An extracted leaf is flat and renumbered, so benches that probe a
+       device inside a leaf stop running once the layouts land.
+     - high
+     - No bench probes inside a leaf. ``pulling`` shows the temperature by a
+       diode of its own and takes gm from a second amplifier in .ac,
+       ``sensing`` reports the detector's supply current, and ``stability``
+       opens the squarer's loop through its ports.
+     - Benches ``pulling``, ``sensing`` and ``stability`` on the extracted
+       core at every corner: frequency shift @@W1A@@, phase margin @@W1B@@.
+   * - W2
+     - A circuit fault that patches only a schematic changes nothing once
+       the leaf is drawn.
+     - high
+     - The amplifier fault patches the layout script and the schematic
+       alike and rebuilds the layout.
+     - Fault ``amplifier_narrow_nmos``: @@W2@@.
+   * - W3
+     - The model follows its blocks, so its code row cannot catch a circuit
+       fault, and a lock at codes 10 to 12 never uses the 16-unit group.
+     - high
+     - Not built yet. The DAC's DNL row is in place for a fault in a unit
+       of the 8-unit group.
+     - Pending (keys ``model`` and ``fault_model``).
+   * - W4
+     - A voltage sine on XT fixes its DC level and loses the self-bias, so
+       the model's Rn against amplitude would be off.
+     - high
+     - Not built yet. The model's amplifier runs will drive a sine current
+       in place of the motional arm.
+     - Pending (key ``model``).
+   * - W5
+     - The added mismatch runs and block configurations add CPU time.
+     - medium
+     - The trip amplitude has a one-way ramp bench of its own, the block
+       configurations run beside the main one, and no fault aims at the
+       calibration bench.
+     - CPU table of the README: @@W5@@.
+
+7. Cases from the reading of the drawn core
+===========================================
+
+The changes made while the core was drawn (the clock buffer moved to the
+core with the squarer's loop opened at its ports, the amplifier PMOS widened
+to W 160, the larger detector followers, the XTB analysis and the margin
+over temperature) were read by one reviewer with only the specification,
+the plan and a list of the changes. The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - D1
+     - At ss_cold and code 31 the DAC has 153 mV at DC, under the plan's
+       0.2 V, and the unbypassed PMOS source follows XT, so at each XT peak
+       the DAC can leave saturation.
+     - medium
+     - Not fixed. Row ``dac_full_scale`` holds the DC current, and the
+       startup bench prints the headroom left in oscillation.
+     - Bench ``startup`` at ss_cold: @@D1@@.
+   * - D2
+     - The route from the squarer's current-limited output to the clock
+       buffer is a core net that no extraction covers, and 10 fF of it
+       moves the duty cycle by about 0.3 ns.
+     - medium
+     - A wire estimate of 10 fF on that net in the core and in the squarer
+       benches.
+     - Rows ``duty_cycle`` and ``duty_cycle_spread``, see V1.
+   * - D3
+     - The larger followers put the replica near 1.45 V at ss_cold, above
+       the 1.4 V that the plan's comparator sweep reached.
+     - low
+     - None needed. The common-mode bench sweeps to the supply.
+     - Row ``comparator_range`` (at least 1.5 V): @@D3@@.
+   * - D4
+     - The first record of ``xtb_valley`` gave the wrong cause: the swing
+       line at ff_hot asks 0.79 to 0.81 V, not 0.84 V, and the row fails
+       because code 31 overdrives the crystal.
+     - low
+     - The analysis in the design notes (note 16) was corrected. No current
+       at code 31 meets both margin 5 at ss, 1.7 V, 125 C and an unclipped
+       swing at ff_hot.
+     - Row ``xtb_valley``, pending: @@D4@@.
