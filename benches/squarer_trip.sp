@@ -50,11 +50,12 @@ Cwire  clk    0      50f
 * Measures, second period
 * ----------------------------------------------------------------------------
 
-* out falls as the input rises through the trip, and rises as it falls
-.meas tran in_up     find v(xsq.in) when v(sq)={vdd/2} td={1 / fslow} fall=1
-.meas tran trip_up   find v(trip)   when v(sq)={vdd/2} td={1 / fslow} fall=1
-.meas tran in_down   find v(xsq.in) when v(sq)={vdd/2} td={1 / fslow} rise=1
-.meas tran trip_down find v(trip)   when v(sq)={vdd/2} td={1 / fslow} rise=1
+* the stage output falls as the input rises through the trip, and rises as
+* it falls
+.meas tran in_up     find v(xsq.in) when v(xsq.stage)={vdd/2} td={1 / fslow} fall=1
+.meas tran trip_up   find v(trip)   when v(xsq.stage)={vdd/2} td={1 / fslow} fall=1
+.meas tran in_down   find v(xsq.in) when v(xsq.stage)={vdd/2} td={1 / fslow} rise=1
+.meas tran trip_down find v(trip)   when v(xsq.stage)={vdd/2} td={1 / fslow} rise=1
 
 .meas tran trip_error_mv  param='500 * ((in_up - trip_up) + (in_down - trip_down))'
 .meas tran edge_offset_mv param='500 * ((in_up - trip_up) - (in_down - trip_down))'

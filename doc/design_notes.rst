@@ -315,3 +315,60 @@ extracts at 214.5 and 540.0 um.
 At 50 kHz the main stage's output lagged the input, which put 9 mV on each
 edge of bench ``squarer_trip``. At 5 kHz the delay adds 0.2 to 0.3 mV
 (figure ``edge_offset_mv``).
+
+31. Calibration transient on the drawn core
+===========================================
+
+The first clean-clone run with every block drawn reached only code 11 of the
+search (cycle 128 of about 350) after 28 minutes, so the calibration alone
+would have taken over an hour at each corner, against 18 to 21 minutes for
+the first schematic. The first 20 us of that transient at tt were timed
+outside CI, one ngspice run a variant, as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - CPU time
+     - Time points
+   * - first schematic (PMOS W 24, old detector)
+     - 85 s
+     - 33,000
+   * - as drawn, schematic
+     - 132 s
+     - 40,700
+   * - as drawn, extracted
+     - 176 s
+     - 39,200
+   * - as drawn, extracted, KLU solver
+     - 139 s
+     - 38,300
+
+The wider amplifier PMOS costs most of the rise (90 s with the old
+amplifier and everything else as drawn), and the larger detector followers
+add time points. The extracted wiring adds about a third. The KLU solver
+gives the same amplitude to 0.2 mV after 20 us (the XT mean over that last
+2 us, while the amplitude still grows, moved by 25 mV) and saves a fifth, so
+the calibration transient uses it. Gear integration saved more but moved the XT
+mean by over 0.1 V, and a 2 ns step limit saved a tenth, so neither was
+taken. The CI run is therefore near an hour rather than the 30 minutes
+aimed at.
+
+32. Duty cycle on the drawn squarer
+===================================
+
+With the squarer drawn and 10 fF estimated for the route to the clock
+buffer, the clean-clone run stopped at 28 minutes gave a duty cycle of
+44.15 % in its worst sample (ff_hot, 1.0 V peak to peak) and 43.0 % at three
+sigma (ss_cold, 1.0 V), both under the 45 % of the specification. The
+current-limited stage had to drive the route, the buffer and about 80 um of
+its own wiring at 4 uA, so its rise and fall delays differed by about 3 ns
+and moved with mismatch (sigma 0.9 to 1.3 %). An output inverter was added
+inside the squarer, where the extraction covers it. With a balanced inverter
+(NMOS W 0.84, PMOS W 1.68) the sigma fell to 0.4 to 0.75 %, but the mean
+moved to 53.5 % at 1.0 V, because the stage rises more slowly than it falls
+through the long track. The inverter's NMOS is now four times its PMOS
+(W 1.68 and 0.42), which lowers its threshold on the stage's swing. Bench
+``duty`` with 20 samples at each corner (``signoff sim``, extracted core)
+then gave means of 48.3 to 48.5 % at 0.5 V and 50.8 to 51.0 % at 1.0 V, and
+three sigma from 45.8 to 52.6 %.

@@ -255,6 +255,53 @@ via2 64.23 5.0
 via3 64.23 5.0
 
 # ----------------------------------------------------------------------------
+# Output inverter
+# ----------------------------------------------------------------------------
+
+# Placed past the loads, so the stage output reaches its gates on met3 over
+# the pbias track. Gate contacts face each other between the two devices.
+place $nmos XMon 69.0 1.0 w 1.68 l 0.15 nf 1 guard 0 botc 0
+place $pmos XMop 69.0 3.9 w 0.42 l 0.15 nf 1 guard 0 topc 0 botc 1
+rect nwell 68.5 3.7 70.7 6.4
+
+# stage: load drains to the inverter gates
+rect met1 69.30 2.97 69.60 4.195
+via2 59.76 3.0
+hwire met3 59.76 69.45 3.0 0.2
+vwire met3 69.45 2.8 3.85 0.25
+via1 69.45 3.6
+via2 69.45 3.6
+
+# out: both drains
+rect met1 70.05 1.3 70.35 4.8
+rect met1 69.47 1.3 70.35 1.6
+rect met1 69.65 4.5 70.35 4.8
+
+# vss: p-tap under the NMOS, its source, and met2 back to the vss rail
+rect psd 68.8 0.0 70.2 0.6
+rect psc 68.92 0.215 70.08 0.385
+rect li  68.84 0.215 70.16 0.385
+rect mcon 69.0 0.215 70.0 0.385
+rect met1 68.94 0.185 70.06 0.415
+rect met1 69.03 0.3 69.26 1.13
+via1 69.9 0.3
+vwire met2 69.9 -0.85 0.3 0.15
+hwire met2 29.5 69.9 -0.85 0.15
+via1 29.5 0.0
+vwire met2 29.5 -0.85 0.0 0.15
+
+# vdd: n-tap over the PMOS, its source, and met1 back to the vdd rail
+rect nsd 68.8 5.4 70.4 6.0
+rect nsc 68.92 5.615 70.28 5.785
+rect li  68.84 5.615 70.36 5.785
+rect mcon 69.0 5.615 70.2 5.785
+rect met1 68.94 5.585 70.26 5.815
+rect met1 69.21 4.82 69.44 5.7
+rect met1 67.6 5.585 68.94 5.815
+rect met1 67.6 -0.145 67.9 5.815
+rect met1 64.3 -0.145 67.9 0.145
+
+# ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
 
@@ -264,7 +311,7 @@ proc port_label {name layer x y} {
 }
 
 port_label xt    met3 36.5 44.4
-port_label out   met2 25.0 14.6
+port_label out   met1 70.2 3.15
 port_label gate  met2 0.0  12.51
 port_label trip  met2 30.0 14.1
 port_label pbias met2 66.89 10.0

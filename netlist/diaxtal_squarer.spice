@@ -30,7 +30,7 @@ XCfn nm    vss    sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * gain device, trip set by its Vgs at the load current
 * W/L 4 at 4 uA, near weak inversion for the most gm; L 1 for matching
 * Drawn as two W 2 halves on either side of XRn, with dummies at the ends.
-XMn  out in sn vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMn  stage in sn vss sky130_fd_pr__nfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink, 8 nbias units at W 32 L 4
 * Twice the load, so the falling edge slews at the 4 uA that is left and
@@ -39,10 +39,10 @@ XMs1 sn nm vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=3
 XMs2 sn nm vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=32.6
 
 * load, four pbias units, 4 uA
-XMp1 out pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMp2 out pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMp3 out pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
-XMp4 out pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMp1 stage pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMp2 stage pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMp3 stage pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
+XMp4 stage pm vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
 * ----------------------------------------------------------------------------
 * Replica stage
@@ -58,4 +58,15 @@ XRs  rsn nm vss vss sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.6 ps=
 XRp1 trip pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 XRp2 trip pbias vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=2 ad=2.32 as=2.32 pd=16.6 ps=16.6
 
+* ----------------------------------------------------------------------------
+* Output inverter
+* ----------------------------------------------------------------------------
+
+* The current-limited stage drives only these gates, so its slow edges see
+* a few femtofarads and the route to the clock buffer hangs on a full-swing
+* edge. The NMOS is four times the PMOS, which puts the inverter's threshold
+* low on the stage's swing and centres the duty cycle against the slower
+* rise of the stage.
+XMon out stage vss vss sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+XMop out stage vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 .ends

@@ -46,7 +46,7 @@ def transient_deck(header, netlist, library, supply):
 .option num_threads=1
 
 * KLU runs this transient on the drawn core about a fifth faster than the
-* default solver, with the same amplitude to 0.1 mV after 20 us.
+* default solver, with the same amplitude to 0.2 mV after 20 us.
 .option klu
 
 * supply ramp, reference and reset
