@@ -372,3 +372,61 @@ through the long track. The inverter's NMOS is now four times its PMOS
 ``duty`` with 20 samples at each corner (``signoff sim``, extracted core)
 then gave means of 48.3 to 48.5 % at 0.5 V and 50.8 to 51.0 % at 1.0 V, and
 three sigma from 45.8 to 52.6 %.
+
+33. Amplitude after a temperature drift at the held code
+========================================================
+
+The code found at one temperature is held while the die moves. Bench
+``startup`` was run on the scaled arm at a fixed code, with each corner's
+process and supply and the code it locked on in the earlier calibration runs
+(tt 11, ss_cold 10, ff_hot 12), at the other ends of the temperature range
+(``signoff sim`` with ``--at code`` and ``--at temp``, extracted core,
+outside CI). The settled XT amplitude is listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and code
+     - Temperature
+     - XT amplitude
+     - Start-up to 0.5 V
+   * - tt, code 11
+     - -40 C
+     - 0.753 V
+     - 19.8 us
+   * - tt, code 11
+     - 125 C
+     - 0.720 V
+     - 27.8 us
+   * - ss_cold, code 10
+     - 125 C
+     - 0.706 V
+     - 31.1 us
+   * - ff_hot, code 12
+     - -40 C
+     - 0.762 V
+     - 17.8 us
+
+The amplitude stays inside 0.5 to 1.0 V peak to peak after the drift, and
+the oscillator still starts at the held code. These runs start from power-up
+at the held code, which shows the steady amplitude but not the transient of
+the drift itself.
+
+34. Spread of the trip amplitude with mismatch
+==============================================
+
+Row ``threshold_mismatch`` (bench ``trip``, 20 samples at each corner, in
+the clean-clone run of commit 3f8f58c) gave trip amplitudes from 0.60 to
+0.83 V, a sigma near 9 %, against the 3 % for follower matching and 2 % for
+comparator offset that the threshold budget books. In sample 11 at every
+corner ``above`` was already high at the 0.55 V start of the ramp, so that
+run measured nothing and the row fails. The drawn followers contribute at
+most 4.3 mV (row ``follower_offset``), so the spread most likely comes from
+the comparator, whose trip is set by the offset current through its 205 kohm
+resistor. That current is set by small nbias and pbias units (W 4 L 4 and
+W 8 L 2) inside the comparator. A hand estimate of 3 to 4 % of current
+mismatch in each such unit gives about 7 % of threshold spread, near what
+was seen; the contributions were not simulated one by one. The comparator is still a
+schematic, and its current sources need more area, or the offset current a
+copy that is matched to the resistor's own current. This is open, and the
+row stands in ``signoff/pending``.
