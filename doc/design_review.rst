@@ -328,8 +328,8 @@ table below.
      - The squarer's trip error is held to 15 mV by a row of its own, and
        the duty spread has a row of its own.
      - Row ``duty_cycle_spread`` (3 sigma about the mean over 20 samples at
-       every corner and amplitude): @@V1@@. Row ``trip_error`` of the
-       squarer's configuration: @@V1B@@.
+       every corner and amplitude): 45.83 % at worst (ss_cold, 0.5 V) and 52.55 % at best, met. Row ``duty_cycle``: worst sample 46.94 % (ff_hot, 0.5 V). Both missed (44.15 % and 43.0 %) before the squarer got its output inverter (design notes, note 32). Row ``trip_error`` of the
+       squarer's configuration: -8.96 mV worst over 60 samples (ff_hot), met.
    * - V2
      - The code is held while the die heats, and gm at a fixed current
        falls, so a code locked cold loses margin hot (3.61 at ss_cold's
@@ -337,7 +337,7 @@ table below.
      - low
      - None needed. The margin at the locked code is taken at -40, 27 and
        125 C inside the calibration bench.
-     - Row ``margin_locked_drift`` (at least 2): @@V2@@.
+     - Row ``margin_locked_drift`` (at least 2): not finished in the clean-clone run when this was written. Bench ``margin`` at ss_cold with code 10 held at 125 C gave 3.69 (``signoff sim``, outside CI).
    * - V3
      - Only the squarer had been through mismatch.
      - medium
@@ -345,7 +345,7 @@ table below.
        fixed-seed samples at each corner, and the trip amplitude has a short
        bench with 20 samples.
      - The five block configurations (README, section 3) and row
-       ``threshold_mismatch``: @@V3@@.
+       ``threshold_mismatch``: 0.60 to 0.83 V, and sample 11 at every corner trips below the 0.55 V start of the ramp, so the row fails and is pending (design notes, note 34). The five block rows are met.
    * - V4
      - Three scripts parsed bench output, and the bench conditions sat in
        a folder beside the decks with a near name.
@@ -362,14 +362,14 @@ table below.
        ``sensing`` reports the detector's supply current, and ``stability``
        opens the squarer's loop through its ports.
      - Benches ``pulling``, ``sensing`` and ``stability`` on the extracted
-       core at every corner: frequency shift @@W1A@@, phase margin @@W1B@@.
+       core at every corner: frequency shift 3.14 ppm (ss_cold), phase margin 90.3 deg (ff_hot, 125 C).
    * - W2
      - A circuit fault that patches only a schematic changes nothing once
        the leaf is drawn.
      - high
      - The amplifier fault patches the layout script and the schematic
        alike and rebuilds the layout.
-     - Fault ``amplifier_narrow_nmos``: @@W2@@.
+     - Fault ``amplifier_narrow_nmos``: it runs at the end of the main configuration, after the calibration, so it had no result yet. With the patch applied to a copy, the layout built and LVS matched at W 1 (``signoff extract``, outside CI).
    * - W3
      - The model follows its blocks, so its code row cannot catch a circuit
        fault, and a lock at codes 10 to 12 never uses the 16-unit group.
@@ -390,7 +390,7 @@ table below.
      - The trip amplitude has a one-way ramp bench of its own, the block
        configurations run beside the main one, and no fault aims at the
        calibration bench.
-     - CPU table of the README: @@W5@@.
+     - CPU table of the README: the run had taken 66 minutes without finishing, against the 30 aimed at (design notes, note 31).
 
 7. Cases from the reading of the drawn core
 ===========================================
@@ -417,7 +417,7 @@ the plan and a list of the changes. The cases are listed in the table below.
      - medium
      - Not fixed. Row ``dac_full_scale`` holds the DC current, and the
        startup bench prints the headroom left in oscillation.
-     - Bench ``startup`` at ss_cold: @@D1@@.
+     - Bench ``startup`` at ss_cold: the DAC is left 0.14 mV of headroom in oscillation at code 31 (figure ``dac_headroom_v``), against 153 mV at DC, so it leaves saturation at the XT peaks.
    * - D2
      - The route from the squarer's current-limited output to the clock
        buffer is a core net that no extraction covers, and 10 fF of it
@@ -431,7 +431,7 @@ the plan and a list of the changes. The cases are listed in the table below.
        the 1.4 V that the plan's comparator sweep reached.
      - low
      - None needed. The common-mode bench sweeps to the supply.
-     - Row ``comparator_range`` (at least 1.5 V): @@D3@@.
+     - Row ``comparator_range`` (at least 1.5 V): 1.598 V (ss_cold).
    * - D4
      - The first record of ``xtb_valley`` gave the wrong cause: the swing
        line at ff_hot asks 0.79 to 0.81 V, not 0.84 V, and the row fails
@@ -440,4 +440,4 @@ the plan and a list of the changes. The cases are listed in the table below.
      - The analysis in the design notes (note 16) was corrected. No current
        at code 31 meets both margin 5 at ss, 1.7 V, 125 C and an unclipped
        swing at ff_hot.
-     - Row ``xtb_valley``, pending: @@D4@@.
+     - Row ``xtb_valley``, pending: -0.0548 V at ss_cold to -0.0442 V at ff_hot; -0.042 V was the best of the three attempts.

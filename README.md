@@ -4,7 +4,7 @@ README.md    diaxtal, self-calibrating 12 MHz crystal oscillator
 
 # diaxtal
 
-diaxtal is a self-calibrating 12 MHz Pierce crystal oscillator macro on SKY130 for automotive and industrial microcontrollers. It runs from 1.7 to 1.9 V and from -40 to 125 C. A current-starved CMOS inverter drives the crystal between the pins XT and XTB, and a 5-bit PMOS current DAC sets its bias current. After power-up the macro starts the crystal at full current (code 31). A successive-approximation calibrator then searches for the lowest code that still holds the XT amplitude above a threshold of 0.70 V peak to peak, and keeps it. A squarer turns XT into the output clock.
+diaxtal is a self-calibrating 12 MHz Pierce crystal oscillator macro on SKY130 for automotive and industrial microcontrollers. It runs from 1.7 to 1.9 V and from -40 to 125 C. A current-starved CMOS inverter drives the crystal between the pins XT and XTB, and a 5-bit PMOS current DAC sets its bias current. After power-up the macro starts the crystal at full current (code 31). A successive-approximation calibrator then searches for the lowest code that still holds the XT amplitude above a threshold of 0.70 V peak to peak, and keeps it. A squarer turns XT into the output clock. The amplifier, pseudo-resistor, DAC, detector and squarer are drawn in Magic and signed off on their extracted netlists. The comparator is a schematic.
 
 ```
               iref (1 uA sunk by the bench)
@@ -28,58 +28,55 @@ diaxtal is a self-calibrating 12 MHz Pierce crystal oscillator macro on SKY130 f
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/diaxtal.toml` on the schematic at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.7 V, -40 C, high resistors and capacitors) and ff_hot (ff, 1.9 V, 125 C, low resistors and capacitors), made by `.ci/run` in a clean clone. Its verdict was SIGNOFF OPEN: every row that failed stands in `signoff/pending`. No block is drawn yet, so no figure comes from an extracted layout, and the model is not built, so none comes from the model. The worst value over the corners is given, and the locked rows of the specification come first.
+The figures below come from `.ci/run` in a clean clone of commit 3f8f58c on 8 cores, which ran `signoff run` on every configuration in `signoff/`. The main configuration `signoff/diaxtal.toml` had no verdict yet when this was written: 66 minutes into the run every bench but the calibration had finished, and the three calibration transients were at their last trial. In that run the new row threshold_mismatch failed before it was listed in `signoff/pending`, where it stands now. Each drawn block's own configuration ended SIGNOFF PASS. In the column Source, "extracted core" means that the five drawn leaves were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics (signoff therefore prints such rows as met on the schematic). "Extracted block" means the block alone, extracted. No figure comes from the model yet. The worst value over the corners and samples is given, and the locked rows of the specification come first.
 
-| Row | Limit | Figure | Where | Source | Status |
+| Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| margin_max, code 31, real crystal (.ac) | at least 5 | 10.0 (10.0 to 14.9) | ss_cold at 125 C | schematic | met on the schematic, pending on the extracted core |
-| margin_locked, locked code, real crystal (.ac) | at least 2 | 4.28 (4.28 to 5.24) | ff_hot | schematic | met |
-| amplitude_locked, XT after calibration | 0.5 to 1.0 V | 0.685 V (0.685 to 0.703) | ss_cold | schematic, whole circuit | met |
-| supply_current after calibration | at most 60 uA | 28.6 uA | tt | schematic, whole circuit | met |
-| duty_cycle, with 20 mismatch samples | 45 to 55 % | 47.3 % (47.3 to 51.4) | ss_cold, 1.0 V, sample 11 | schematic | met on the schematic, pending on the extracted core |
-| frequency_shift over temperature and supply, codes 8, 16, 31 | at most 10 ppm | 3.01 ppm | ss_cold | schematic | met |
-| model_amplitude, model against transistors | at most 15 % | none | | model | pending, model not built |
-| model_code, model against transistors | at most 1 LSB | none | | model | pending, model not built |
-| calibrates_typical | done = 1 | 1 (code 11) | tt | schematic, whole circuit | met |
-| calibrates | done = 1 | 1 (codes 10, 11, 12) | every corner | schematic, whole circuit | met |
-| frequency_error on the scaled arm | at most 1 % | 0.176 % | ss_cold | schematic, whole circuit | met |
-| loop_phase_margin, amplifier and squarer loops | at least 60 deg | 91.2 deg (91.2 to 104.7) | ff_hot at -40 C | schematic | met |
-| startup_time to 0.5 V peak to peak | at most 50 us | 9.5 us | ss_cold | schematic | met |
-| logic_bench, logic_reset | 0 | none | | logic | pending, not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns, 0 | none | | flow | pending, not built |
-| margin_20mhz (stretch) | at least 3 | 7.04 | ss_cold | schematic | met |
-| clock_start, clk_out steady from power-up | at most 50 us | 9.34 us | ss_cold | schematic | met (project row) |
-| squarer_clock_start, squarer alone | at most 50 us | 7.74 us | ss_cold | schematic | met (project row) |
-| duty_settled, input drift in the duty window | -1 to 1 mV | -0.023 to 0.014 mV | | schematic | met (project row) |
-| threshold, trip amplitude | 0.55 to 0.83 V | 0.687 to 0.703 V | | schematic | met (project row) |
-| replica_tracking after a code step | at most 6 us | 3.17 us | ss_cold | schematic | met (project row) |
-| comparator_range, highest common mode | at least 1.5 V | 1.598 V | | schematic | met (project row) |
-| swing_code31, settled XT at code 31 | at least 0.84 V | 1.17 V | ff_hot | schematic | met (project row) |
-| xtb_valley, lowest XTB at code 31 | at least 0.05 V | -0.057 V (-0.057 to -0.044) | ss_cold | schematic | pending (project row) |
-| dac_full_scale, code 31 into the amplifier | at least 30 LSB | 26.5 LSB (26.5 to 30.9) | ss_cold | schematic | pending (project row) |
+| margin_max, code 31, real crystal (.ac) | at least 5 x rk | 10.084 x rk (10.084 to 14.328) | ff_hot temp=125 | extracted core | met |
+| margin_locked, locked code, real crystal (.ac) | at least 2 x rk | not finished in this run |  | extracted core | not yet measured on the drawn core |
+| amplitude_locked, XT after calibration | at least 0.5, at most 1 V | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
+| supply_current after calibration (tt) | at most 60 uA | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
+| duty_cycle, 20 mismatch samples | at least 45, at most 55 % | 46.937 % (46.937 to 51.825) | ff_hot vpp=0.5 sample 6 | extracted core | met |
+| frequency_shift, codes 8, 16, 31 | at most 10 ppm | 3.1439 ppm (0.38514 to 3.1439) | ss_cold | extracted core | met |
+| model_amplitude | at most 15 % | none |  | model | pending, model not built |
+| model_code | at most 1 LSB | none |  | model | pending, model not built |
+| calibrates_typical | at least 1 | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
+| calibrates | at least 1 | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
+| frequency_error on the scaled arm | at most 1 % | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
+| loop_phase_margin, amplifier and squarer loops | at least 60 deg | 90.253 deg (90.253 to 104.71) | ff_hot temp=125 | extracted core | met |
+| startup_time to 0.5 V peak to peak | at most 50 us | 9.75 us (9.25 to 9.75) | ff_hot | extracted core | met |
+| logic_bench, logic_reset | at most 0 | none |  | logic | pending, not built |
+| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns | none |  | flow | pending, not built |
+| margin_20mhz (stretch) | at least 3 x rk | 6.772 x rk | ss_cold | extracted core | met (stretch) |
+| duty_cycle_spread, 3 sigma of 20 samples (project) | at least 45, at most 55 % | 45.832 % (45.832 to 52.55) | ss_cold vpp=0.5, 3sigma of 20 samples | extracted core | met |
+| margin_locked_drift, -40 to 125 C at the held code (project) | at least 2 x rk | not finished in this run |  | extracted core | not yet measured on the drawn core |
+| threshold_mismatch, 20 samples (project) | at least 0.55, at most 0.83 V | 0.603 to 0.827 V, and sample 11 of each corner below 0.55 V | every corner | extracted core | missed, pending |
+| threshold, trip amplitude (project) | at least 0.55, at most 0.83 V | 0.70322 V (0.68681 to 0.70322) | ss_cold | extracted core | met |
+| clock_start, clk_out steady from power-up (project) | at most 50 us | 9.3628 us (9.1302 to 9.3628) | tt | extracted core | met |
+| squarer_clock_start, squarer alone (project) | at most 50 us | 8.4128 us (7.0772 to 8.4128) | ss_cold | extracted core | met |
+| duty_settled, input drift in the duty window (project) | at least -1, at most 1 mV | 0.05693 mV (-0.028341 to 0.05693) | ss_cold | extracted core | met |
+| replica_tracking after a code step (project) | at most 6 us | 3.3333 us (2.5 to 3.3333) | ss_cold | extracted detector, schematic comparator | met |
+| comparator_range, highest common mode (project) | at least 1.5 V | 1.5979 V (1.5979 to 1.598) | ss_cold | schematic comparator | met |
+| swing_code31, settled XT at code 31 (project) | at least 0.84 V | 1.1718 V (1.1718 to 1.4006) | ff_hot | extracted core | met |
+| xtb_valley, lowest XTB at code 31 (project) | at least 0.05 V | -0.054778 V (-0.054778 to -0.044211) | ss_cold | extracted core | missed, pending |
+| dac_full_scale, code 31 into the amplifier (project) | at least 30 LSB | 30.22 LSB (30.22 to 30.953) | ss_cold | extracted core | met |
 
-The calibration locked as listed in the table below (bench `calibration`, scaled arm, from a supply ramp with reset released at 2 us).
-
-| Corner | Code | XT amplitude | Supply current | Frequency error | done at | Margin at the code |
-|---|---|---|---|---|---|---|
-| tt | 11 | 0.703 V | 28.6 uA | 0.163 % | 321 us | 4.91 |
-| ss_cold | 10 | 0.685 V | 26.0 uA | 0.176 % | 289 us | 5.24 |
-| ff_hot | 12 | 0.695 V | 33.0 uA | 0.132 % | 289 us | 4.28 |
+The calibration transients of that run had reached their last trial, at codes 10 (tt), 10 (ss_cold) and 12 (ff_hot), when this was written, so their figures are not recorded here. The stand-alone `make calibrate` at tt, run earlier in this work on an intermediate netlist (amplifier and pseudo-resistor drawn, the first amplifier PMOS, the other leaves as schematics), locked on code 11 at 0.705 V peak to peak and 28.7 uA, with a margin of 4.98 at the code and 4.01 at worst over -40 to 125 C. The first schematic locked on codes 11, 10 and 12 at 0.703, 0.685 and 0.695 V.
 
 ## 2. Blocks
 
-Every analog leaf is one hand-written SPICE subcircuit in `netlist/`, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po, with sky130_fd_sc_hd cells where a block names one. `netlist/diaxtal_core.spice` joins the leaves. The leaves are listed in the table below.
+Every analog leaf is one hand-written SPICE subcircuit in `netlist/`, on nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po. `netlist/diaxtal_core.spice` joins the leaves and places the sky130_fd_sc_hd__clkbuf_1 output buffer after the squarer, with an estimate of 10 fF for the route to it. The buffer is a kit cell, so it stays with the standard cells rather than inside a drawn analog leaf. The leaves are listed in the table below, with the area and wiring capacitance of each drawn block from the same run.
 
-| Cell | Ports | Design |
-|---|---|---|
-| diaxtal_amplifier | xt xtb idac vdd vss | NMOS gain device, W/L 40 at L 1, and a PMOS at L 0.15 in its own well, fed at its source from the DAC with no bypass |
-| diaxtal_pseudo_resistor | a b vdd vss | Five nfet_01v8 of W 0.5 and L 20 in series with their gates on vdd, 1 to 8 Mohm |
-| diaxtal_dac | iref code4..code0 idac pbias nbias vdd vss | Reference diode, 31 PMOS units of 1 uA in binary segments with series switches, pbias and nbias outputs |
-| diaxtal_detector | xt valley replica pbias nbias vdd vss | PMOS valley follower with a 1.57 pF hold capacitor, matched follower on the XT mean through a 1.5 us low-pass |
-| diaxtal_comparator | valley replica above pbias nbias vdd vss | NMOS pair whose sources are joined by a 205 kohm res_high_po that carries 1 uA, folded output, small hysteresis |
-| diaxtal_squarer | xt clk_out pbias nbias vdd vss | 1 pF coupling into a current-limited NMOS stage biased from a non-switching replica, into sky130_fd_sc_hd__clkbuf_1 |
+| Cell | Ports | Design | Area | Wiring |
+|---|---|---|---|---|
+| diaxtal_amplifier | xt xtb idac vdd vss | NMOS gain device, W/L 40 at L 1, and a PMOS of W 160 at L 0.15 in weak inversion, in its own well on the DAC node, with no bypass | 523 um2 | 99 fF |
+| diaxtal_pseudo_resistor | a b vdd vss | Five nfet_01v8 of W 0.5 and L 20 in series with their gates on vdd, about 1.3 Mohm with XT at 0.45 V | 296 um2 | 35 fF |
+| diaxtal_dac | iref code4..code0 idac pbias nbias vdd vss | Reference diode and 31 PMOS units of 1 uA (W 8, L 2) in binary segments with series switches, pbias and nbias outputs | 2,860 um2 | 442 fF |
+| diaxtal_detector | xt valley replica pbias nbias vdd vss | PMOS valley follower (W 40, L 0.45) with a 1.57 pF hold capacitor, matched follower on the XT mean through a 1.5 us low-pass | 6,189 um2 | 342 fF |
+| diaxtal_comparator | valley replica above pbias nbias vdd vss | NMOS pair whose sources are joined by a 205 kohm res_high_po that carries 1 uA, folded output, small hysteresis | schematic | |
+| diaxtal_squarer | xt out gate trip pbias nbias vdd vss | 1 pF coupling into a current-limited NMOS stage biased from a non-switching replica stage, whose input (gate) and output (trip) are joined in the core | 4,655 um2 | 241 fF |
 
-The calibrator is `rtl/diaxtal_calibrator.sv`. It runs in ngspice through d_cosim with Verilator, from the wrapper `rtl/diaxtal_calibrator_cosim.sv`, and `benches/conditions/calibrator.spice` places it with its bridges and one sky130_fd_sc_hd__buf_1 per code bit. Its ports are listed in the table below.
+The calibrator is `rtl/diaxtal_calibrator.sv`. It runs in ngspice through d_cosim with Verilator, from the wrapper `rtl/diaxtal_calibrator_cosim.sv`, and `benches/conditions/calibrator.spice` places it with its bridges and one sky130_fd_sc_hd__buf_1 per code bit. The wrapper prints one line each time the code, `done` or `fail` changes. The calibrator's ports are listed in the table below.
 
 | Port | Width | Direction | Description |
 |---|---|---|---|
@@ -93,32 +90,61 @@ The calibrator is `rtl/diaxtal_calibrator.sv`. It runs in ngspice through d_cosi
 
 A wait passes when the synchronised `above` is high on each of its last four cycles. The start-up window is four waits. Each trial clears one bit from the MSB down and keeps it cleared only if its wait passes, and a failed trial restores the bit and waits once more. A check wait after the LSB raises the code by one if it fails. `fail` is set, and `done` stays low, if code 31 fails its check.
 
-## 3. Benches
+## 3. Layout
 
-The benches are ngspice decks in `benches/`, with the bench conditions in `benches/conditions/`. The calibration bench is the script `tools/calibration.py`, which writes and runs its own decks. Post-processing of the decks is in `tools/measure.py` and `tools/diaxtal/`. The benches are listed in the table below.
+Each drawn block is one Magic Tcl script in `layout/`, which places the kit's own device generators and wires them by hand. `make layout` writes the GDS under `build/gds/`. The matching that each block needs is listed in the table below.
+
+| Block | Arrangement |
+|---|---|
+| diaxtal_amplifier | NMOS as one four-finger device, PMOS as eight single-finger devices in one well on idac with an n-tap above and below the row |
+| diaxtal_pseudo_resistor | Five devices in a row with one substrate tap strip |
+| diaxtal_dac | 9 by 7 array of W 8, L 2 units with a ring of dummies, the LSB unit at the centre and each segment placed symmetrically about it, the reference diode and the nbias source beside the centre, an n-tap ring around the array |
+| diaxtal_detector | The followers split in halves in wells of their own, placed dummy, A, B, B, A, dummy, between the three equal MIM capacitors and the three snaked filter resistors |
+| diaxtal_squarer | Main gain device in two halves on either side of the replica device, with dummies, loads in one row with the replica pair in the middle, the snaked 2.5 Mohm resistor under the capacitors |
+
+The picture below shows the five blocks side by side. It is made by `make figures` from the GDS.
+
+![Drawn core](doc/figures/drawn_core.png)
+
+Each block has a configuration of kind analog, `signoff/diaxtal_BLOCK.toml`, with DRC in the kit's KLayout deck and Magic's full rules, LVS by netgen, extraction, and one row on the block alone with 20 fixed-seed mismatch samples at each corner. The rows are listed in the table below.
+
+| Block | Row | Limit | Worst of 60 samples (or 180) | Reason |
+|---|---|---|---|---|
+| amplifier | gm at the trip point with the code-31 current, -40 to 125 C | at least 226 uS | 479 uS (ss_cold, 125 C) | margin 5 over rk at code 31, with gm_crit 45 uS |
+| pseudo-resistor | small-signal resistance at rest and with XTB at either extreme | at least 0.9 Mohm | 1.30 Mohm (ss_cold) | its loss across the pins stays under 0.1 rk |
+| dac | worst DNL over the 32 codes at the amplifier's code-31 voltage | at most 0.5 LSB | 0.28 LSB (ss_cold) | lock stays under 1.0 V peak to peak, steps stay monotonic |
+| detector | valley minus replica at equal DC inputs | within 10.5 mV | 4.25 mV (ss_cold) | half of the 3 % of the threshold given to follower matching |
+| squarer | input level of the stage's crossing less the replica trip | within 15 mV | -8.96 mV (ff_hot) | the trip-error share of the 45 to 55 % duty budget |
+
+Each of these configurations ended SIGNOFF PASS in the run named in section 1, with no DRC violation and an LVS match. The planted layout fault of the DAC (one unit of the code-16 group left without its drain contact) was caught by LVS in the same run.
+
+## 4. Benches
+
+The benches are ngspice decks in `benches/`, with the bench conditions that they include in `benches/conditions/`. The calibration bench is the script `tools/calibration.py`, which writes and runs its own decks. Every deck's post-processing goes through `tools/measure.py`. The benches of the main configuration are listed in the table below.
 
 | Bench | What it runs |
 |---|---|
 | margin | .ac at code 31, real crystal, motional arm replaced by a test current, at -40, 27 and 125 C |
 | margin20 | the same with the 20 MHz crystal |
-| pulling | .ac at codes 8, 16 and 31 over -40, 27, 125 C and 1.7, 1.9 V, frequency where the loop reactance cancels |
-| stability | loop gain of the amplifier's self-bias loop (broken at its gate) and of the squarer's replica loop, code 31, motional arm open |
+| pulling | .ac at codes 8, 16 and 31 over -40, 27, 125 C and 1.7, 1.9 V, frequency where the loop reactance cancels, gm of a second amplifier at the same code, and a diode of the bench that shows each temperature step |
+| stability | loop gain of the amplifier's self-bias loop (broken at its gate) and of the squarer's replica loop (opened between its ports trip and gate), code 31, motional arm open |
 | startup | power-up at code 31 on the scaled arm, 60 us |
 | squarer_startup | the squarer alone from power-up with 0.5 V peak to peak at XT |
-| duty | XT driven by a sine of 0.5 and 1.0 V peak to peak through the pin network, squarer with its load, 20 mismatch samples |
-| calibration | whole circuit from a supply ramp on the scaled arm with the calibrator in d_cosim, until one wait after `done`, then .ac on the real crystal at the locked code |
+| duty | XT driven by a sine of 0.5 and 1.0 V peak to peak through the pin network, squarer with its buffer and load, 20 mismatch samples |
+| calibration | whole circuit from a supply ramp on the scaled arm with the calibrator in d_cosim, until one wait after `done`, then .ac on the real crystal at the locked code, at the corner's temperature and at -40, 27 and 125 C |
 | dac | DAC current and headroom at codes 1 and 31 into the self-biased amplifier |
-| sensing | detector and comparator with a slowly growing XT amplitude, trip amplitude and follower levels |
+| sensing | detector and comparator with a slowly growing and falling XT amplitude, trip amplitudes and follower levels |
+| trip | the rising trip alone under a one-way ramp, 20 mismatch samples |
 | tracking | detector with a step of XT amplitude and mean as at a code change |
 | common_mode | comparator alone over its input common mode |
 
 The scaled arm keeps rk (12 ohm) and C0 (4 pF) of the real crystal, with Lk 31.8 uH (Q 200 at 12 MHz) and Ck 9.62 pF, so its envelope settles in microseconds. The real crystal is Lk 24 mH, Ck 7.368 fF, rk 12 ohm and C0 4 pF. Each pin has a 1.5 pF pad, a 1 nH and 0.1 ohm lead, 1.0 pF of pin and trace, and a 15 pF board capacitor with 0.2 ohm. The reference is 1 uA sunk from iref with 100 Mohm and 1 pF. The clock is 1 MHz with 5 ns edges through a sky130_fd_sc_hd__buf_1. The output is loaded by one sky130_fd_sc_hd__clkbuf_4 input and 50 fF.
 
-## 4. Set-up and use
+## 5. Set-up and use
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and pytest, and the sign-off tool `signoff`. `signoff` is the project's sign-off: it runs every bench at the corners of `signoff/diaxtal.limits.toml` and judges each figure. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen and KLayout, Python 3 with numpy and pytest, and the sign-off tool `signoff`. `signoff` is the project's sign-off: it runs every bench at the corners of the locked limits and judges each figure, and for a drawn block it also runs DRC, LVS and extraction. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
-On a fresh machine two commands do all the set-up. The first runs the main job, the calibration of the whole circuit at typical, and prints the locked code, amplitude and supply current:
+On a fresh machine two commands do all the set-up. The first runs the main job, the calibration of the whole circuit at typical (tt, 1.8 V, 27 C) on the drawn leaves where they have been extracted (by `signoff extract` or a sign-off run) and on the schematics elsewhere. It prints the calibrator's code as each trial is decided and then the locked code, amplitude, supply current and margins, and it fails if the search does not lock:
 
     make calibrate
 
@@ -126,26 +152,34 @@ The second builds what the tests need and passes them (the measurement code's te
 
     make test
 
-`make sim BENCH=margin CORNER=ss_cold` runs one bench at one corner, `make signoff` runs the whole sign-off, and `.ci/run` does all of it from a clean clone.
+`make sim BENCH=margin CORNER=ss_cold` runs one bench at one corner, `make signoff` runs every configuration side by side and prints each verdict, `make crossings` runs the crossings of the ranges outside CI, `make figures` redraws the layout picture, and `.ci/run` does all of it from a clean clone.
 
-## 5. CPU time
+## 6. CPU time
 
-Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` that `.ci/run` made in a clean clone on 8 cores, where runs go side by side, so they are close to their CPU time. The whole of `.ci/run` took 21 minutes of wall time and 118 minutes of CPU.
+Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` of each configuration that `.ci/run` made in the clean clone named in section 1, where runs go side by side on 8 cores, so they are close to their CPU time. The whole of `.ci/run` had run 66 minutes of wall time when this was written, and had not finished.
 
-| Bench | Runs | Each | Total |
-|---|---|---|---|
-| calibration | 3 | 18.1 to 20.7 min | 58 min |
-| duty | 123 | 16 to 36 s | 46 min |
-| startup | 3 | 122 to 130 s | 6.3 min |
-| sensing | 3 | 49 to 59 s | 2.6 min |
-| squarer_startup | 3 | 33 to 52 s | 2.0 min |
-| common_mode | 3 | 23 to 29 s | 1.3 min |
-| tracking | 3 | 12 to 16 s | 0.7 min |
-| pulling | 3 | 7 to 10 s | 0.5 min |
-| stability | 9 | 2 to 3 s | 0.3 min |
-| margin | 9 | 1 to 2 s | 0.2 min |
-| dac, margin20 | 4 | 1 to 2 s | 0.1 min |
+| Configuration | Bench | Runs | Each | Total |
+|---|---|---|---|---|
+| diaxtal | calibration | 3 | over 66 min, unfinished | over 198 min |
+| diaxtal | duty | 123 | 29 to 167 s | 119 min |
+| diaxtal | trip | 60 | 27 to 95 s | 53 min |
+| diaxtal | startup | 3 | 301 to 370 s | 17 min |
+| diaxtal | squarer_startup | 3 | 98 to 114 s | 5.4 min |
+| diaxtal | sensing | 3 | 67 to 132 s | 4.6 min |
+| diaxtal | pulling | 3 | 39 to 43 s | 2.1 min |
+| diaxtal | common_mode | 3 | 35 to 45 s | 2.0 min |
+| diaxtal | margin | 9 | 6 to 14 s | 1.4 min |
+| diaxtal | tracking | 3 | 19 to 27 s | 1.1 min |
+| diaxtal | stability | 9 | 3 to 6 s | 0.6 min |
+| diaxtal | dac, margin20 | 4 | 1 to 2 s | 0.1 min |
+| diaxtal_squarer | trip | 60 | 21 to 95 s | 39 min |
+| diaxtal_dac | dac_dnl | 60 | 14 to 55 s | 24 min |
+| diaxtal_amplifier | amplifier_gm | 180 | 1 to 4 s | 6.7 min |
+| diaxtal_detector | detector_offset | 60 | 2 to 6 s | 3.1 min |
+| diaxtal_pseudo_resistor | pseudo_resistor | 60 | 1 to 5 s | 2.7 min |
 
-## 6. Open items
+The calibration transient is the longest run and sets the wall time. On the drawn core it takes about twice the time of the first schematic (20 us of it timed outside CI, design notes, note 31), because the wider amplifier PMOS costs more per time point, the larger detector followers need more time points, and the extracted wiring adds a third. The transient therefore uses the KLU solver. The run is near an hour rather than the 30 minutes aimed at, and the duty and trip benches with their 180 mismatch runs take most of the remaining CPU.
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. The design notes are in `doc/design_notes.rst`, and the review of the plan with the run that covers each case is in `doc/design_review.rst`.
+## 7. Open items
+
+Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. Of this work, three items are open: the lowest XTB at code 31, which analysis and three attempts show out of reach with this amplifier (design notes, note 16), the spread of the trip amplitude over mismatch, which comes from the comparator's offset current (note 34), and the threshold at the crossings with low or high resistors (design review, section 5). The design notes are in `doc/design_notes.rst`, and the review of the plan with the run that covers each case is in `doc/design_review.rst`.
