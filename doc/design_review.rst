@@ -337,7 +337,7 @@ table below.
      - low
      - None needed. The margin at the locked code is taken at -40, 27 and
        125 C inside the calibration bench.
-     - Row ``margin_locked_drift`` (at least 2): not finished in the clean-clone run when this was written. Bench ``margin`` at ss_cold with code 10 held at 125 C gave 3.69 (``signoff sim``, outside CI).
+     - Row ``margin_locked_drift`` (at least 2): not measured in the clean-clone run, whose calibration was stopped at its 40-minute limit. Bench ``margin`` at ss_cold with code 10 held at 125 C gave 3.69 (``signoff sim``, outside CI).
    * - V3
      - Only the squarer had been through mismatch.
      - medium
@@ -369,7 +369,7 @@ table below.
      - high
      - The amplifier fault patches the layout script and the schematic
        alike and rebuilds the layout.
-     - Fault ``amplifier_narrow_nmos``: it runs at the end of the main configuration, after the calibration, so it had no result yet. With the patch applied to a copy, the layout built and LVS matched at W 1 (``signoff extract``, outside CI).
+     - Fault ``amplifier_narrow_nmos``: not caught in the clean-clone run, because its entry did not rebuild the layout and the copy simulated the unchanged amplifier. The entry now has ``build = "make layout"``. With the patch applied to a copy and the layout rebuilt, bench ``margin`` gave 4.09 at ss_cold and 125 C, under the row's 5 (``signoff sim``, outside CI).
    * - W3
      - The model follows its blocks, so its code row cannot catch a circuit
        fault, and a lock at codes 10 to 12 never uses the 16-unit group.
@@ -390,7 +390,7 @@ table below.
      - The trip amplitude has a one-way ramp bench of its own, the block
        configurations run beside the main one, and no fault aims at the
        calibration bench.
-     - CPU table of the README: the run had taken 66 minutes without finishing, against the 30 aimed at (design notes, note 31).
+     - CPU table of the README: the run took 72 minutes with the calibration stopped at 40, against the 30 aimed at (design notes, note 31).
 
 7. Cases from the reading of the drawn core
 ===========================================

@@ -28,7 +28,7 @@ diaxtal is a self-calibrating 12 MHz Pierce crystal oscillator macro on SKY130 f
 
 ## 1. Results
 
-The figures below come from `.ci/run` in a clean clone of commit 3f8f58c on 8 cores, which ran `signoff run` on every configuration in `signoff/`. The main configuration `signoff/diaxtal.toml` had no verdict yet when this was written: 66 minutes into the run every bench but the calibration had finished, and the three calibration transients were at their last trial. In that run the new row threshold_mismatch failed before it was listed in `signoff/pending`, where it stands now. Each drawn block's own configuration ended SIGNOFF PASS. In the column Source, "extracted core" means that the five drawn leaves were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics (signoff therefore prints such rows as met on the schematic). "Extracted block" means the block alone, extracted. No figure comes from the model yet. The worst value over the corners and samples is given, and the locked rows of the specification come first.
+The figures below come from `.ci/run` in a clean clone of commit 3f8f58c on 8 cores, which ran `signoff run` on every configuration in `signoff/`. The main configuration `signoff/diaxtal.toml` ended SIGNOFF FAIL in that run, for three reasons that are mended since: the calibration bench was stopped at its limit of 40 minutes while its transients were at their last trial (the limit is now 90 minutes), the amplifier fault was planted without rebuilding the layout, so the copy simulated the unchanged amplifier (its entry now rebuilds the layout), and the new row threshold_mismatch failed before it was listed in `signoff/pending`, where it stands now. The whole main configuration has not been run again since those changes. Each drawn block's own configuration ended SIGNOFF PASS. In the column Source, "extracted core" means that the five drawn leaves were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics (signoff therefore prints such rows as met on the schematic). "Extracted block" means the block alone, extracted. No figure comes from the model yet. The worst value over the corners and samples is given, and the locked rows of the specification come first.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The figures below come from `.ci/run` in a clean clone of commit 3f8f58c on 8 co
 | xtb_valley, lowest XTB at code 31 (project) | at least 0.05 V | -0.054778 V (-0.054778 to -0.044211) | ss_cold | extracted core | missed, pending |
 | dac_full_scale, code 31 into the amplifier (project) | at least 30 LSB | 30.22 LSB (30.22 to 30.953) | ss_cold | extracted core | met |
 
-The calibration transients of that run had reached their last trial, at codes 10 (tt), 10 (ss_cold) and 12 (ff_hot), when this was written, so their figures are not recorded here. The stand-alone `make calibrate` at tt, run earlier in this work on an intermediate netlist (amplifier and pseudo-resistor drawn, the first amplifier PMOS, the other leaves as schematics), locked on code 11 at 0.705 V peak to peak and 28.7 uA, with a margin of 4.98 at the code and 4.01 at worst over -40 to 125 C. The first schematic locked on codes 11, 10 and 12 at 0.703, 0.685 and 0.695 V.
+The calibration transients of that run were stopped at 40 minutes at their last trial, at codes 10 (tt), 10 (ss_cold) and 12 (ff_hot), so no calibration figure on the drawn core is recorded here. The stand-alone `make calibrate` at tt, run earlier in this work on an intermediate netlist (amplifier and pseudo-resistor drawn, the first amplifier PMOS, the other leaves as schematics), locked on code 11 at 0.705 V peak to peak and 28.7 uA, with a margin of 4.98 at the code and 4.01 at worst over -40 to 125 C. The first schematic locked on codes 11, 10 and 12 at 0.703, 0.685 and 0.695 V.
 
 ## 2. Blocks
 
@@ -156,11 +156,11 @@ The second builds what the tests need and passes them (the measurement code's te
 
 ## 6. CPU time
 
-Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` of each configuration that `.ci/run` made in the clean clone named in section 1, where runs go side by side on 8 cores, so they are close to their CPU time. The whole of `.ci/run` had run 66 minutes of wall time when this was written, and had not finished.
+Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` of each configuration that `.ci/run` made in the clean clone named in section 1, where runs go side by side on 8 cores, so they are close to their CPU time. The whole of `.ci/run` took 72 minutes of wall time, with the calibration stopped at its 40-minute limit, so a run that lets the calibration finish will be longer.
 
 | Configuration | Bench | Runs | Each | Total |
 |---|---|---|---|---|
-| diaxtal | calibration | 3 | over 66 min, unfinished | over 198 min |
+| diaxtal | calibration | 3 | stopped at 40 min, unfinished | over 120 min |
 | diaxtal | duty | 123 | 29 to 167 s | 119 min |
 | diaxtal | trip | 60 | 27 to 95 s | 53 min |
 | diaxtal | startup | 3 | 301 to 370 s | 17 min |
