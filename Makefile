@@ -71,7 +71,9 @@ test-measure: deps
 	$(PYTHON) -m pytest -q tests/measure
 
 # Every configuration runs at once: the main one takes most of the time,
-# and each drawn block's own configuration finishes beside it. Each log is
+# and each drawn block's own configuration finishes beside it. The block
+# configurations run at a lower priority, so the calibration transients of
+# the main one, which set the wall time, keep their cores. Each log is
 # printed whole, and a failed configuration fails the target.
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/diaxtal*.toml))
 SIGNOFF_NAMES   := $(patsubst signoff/%.toml,%,$(SIGNOFF_CONFIGS))
@@ -85,8 +87,11 @@ signoff: deps check-kit cosim layout
 	for name in $(SIGNOFF_NAMES); do tail -n 1 $(BUILD)/logs/signoff-$$name.log; done; \
 	exit $$status
 
-signoff-%:
-	signoff run signoff/$*.toml > $(BUILD)/logs/signoff-$*.log 2>&1
+signoff-diaxtal:
+	signoff run signoff/diaxtal.toml > $(BUILD)/logs/signoff-diaxtal.log 2>&1
+
+signoff-diaxtal_%:
+	nice -n 10 signoff run signoff/diaxtal_$*.toml > $(BUILD)/logs/signoff-diaxtal_$*.log 2>&1
 
 clean:
 	rm -rf $(BUILD)

@@ -430,3 +430,65 @@ was seen; the contributions were not simulated one by one. The comparator is sti
 schematic, and its current sources need more area, or the offset current a
 copy that is matched to the resistor's own current. This is open, and the
 row stands in ``signoff/pending``.
+
+35. Time step of the calibration transient
+==========================================
+
+The calibration transient held the wall time of CI near 40 minutes, and
+finished only near the limit when every core was busy. Its log showed the
+cause: ngspice lowers trtol from its default of 7 to 1 for the whole circuit
+as soon as an XSPICE A device is present, and the calibrator's bridges and
+d_cosim instance are such devices. The analog circuit was therefore solved
+with a truncation tolerance seven times tighter than any other transient of
+the project. The control variable ``xtrtol`` restores the default. The
+transient deck of the clean-clone run at tt (extracted core) was run in
+full outside CI with and without it, four ngspice runs side by side, as
+listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - Time
+     - Iterations
+     - Code sequence
+     - Lock
+   * - 1 (XSPICE default)
+     - 1,731 s
+     - 2.60 M
+     - 31 15 7 15 11 9 11 10 11
+     - code 11, 0.7206 V, 24.80 uA
+   * - 7 (``set xtrtol=7``)
+     - 820 s
+     - 1.38 M
+     - 31 15 7 15 11 9 11 10 11
+     - code 11, 0.7208 V, 24.79 uA
+
+Every code change fell at the same time to 0.1 us, and ``done`` rose at
+321.10 us in both. The first 20 us at ss_cold and ff_hot gave the same XT
+amplitude to 0.08 %. A tighter reltol (2e-3 and 3e-3) was also tried and
+saved less (23 % and 35 % of the iterations) for a larger change at ss_cold
+(0.55 % after 20 us), so it was not taken. The dummy devices of the DAC
+ring cost about a tenth of the time and stay.
+
+The five block configurations now run at a lower priority beside the main
+one (``nice``), so the calibration transients keep their cores while the
+mismatch runs of the blocks fill the rest.
+
+36. Supply current averaged over samples
+========================================
+
+The comparison above showed the locked supply current at 24.8, 31.3 and
+27.4 uA for reltol 1e-3, 2e-3 and 3e-3, although the circuit and its code
+were the same. The calibration and start-up benches took the mean of the
+current's samples over the last 10 us (5 us for start-up), and ngspice puts
+most of its time points at the clock edges, where the current peaks, so the
+mean followed the time step rather than the charge. Both now integrate the
+current over whole 12 MHz periods (``waveform.mean_over_periods``, the
+average that the duty bench already used, moved from the squarer's
+post-processing into the shared waveform code). The three runs then agree
+at 24.80 to 24.81 uA. A test with ten points in the low half of each period
+and a hundred in the high half fails the sample mean (50.4 uA against 40).
+The supply current of the clean-clone run of commit 3f8f58c was never
+recorded, because its calibration did not finish, so no published figure
+changes.

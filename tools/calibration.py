@@ -78,6 +78,12 @@ set wr_singlescale
 set wr_vecnames
 stop when v(done) > {supply / 2:g}
 stop when v(fail) > {supply / 2:g}
+
+* The calibrator's A devices make ngspice cut trtol from its default of 7 to
+* 1 for the whole circuit, which doubles the time points. The default is
+* restored: the search at tt took the same codes at the same times and
+* locked at the same amplitude to 0.1 %.
+set xtrtol=7
 tran 0.5n {SEARCH_LIMIT_S:g} 0 1n uic
 let t_done = time[length(time) - 1]
 let t_end = t_done + {WAIT_S:g}
@@ -179,12 +185,16 @@ def transient_figures(table):
     t_xt, xt = waveform.window(t, waveform.column(table, "v(xt)"), start, stop)
     _, idd = waveform.window(t, waveform.column(table, "idd"), start, stop)
     times, envelope = waveform.cycle_peak_to_peak(t_xt, xt, 1.0 / F_NOMINAL)
+
+    # The time points crowd at the clock edges, where the supply current
+    # peaks, so the current is averaged over time and not over samples.
+    supply_current = waveform.mean_over_periods(t_xt, idd, 1.0 / F_NOMINAL)
     f_xt = waveform.frequency(t_xt, xt, float(xt.mean()))
     return [
         ("done", float(fail[-1] < high)),
         ("code", float(code)),
         ("vpp", float(envelope.mean())),
-        ("idd_ua", 1e6 * float(idd.mean())),
+        ("idd_ua", 1e6 * supply_current),
         ("freq_error_pct", 100.0 * abs(f_xt - F_NOMINAL) / F_NOMINAL),
         ("t_done_us", 1e6 * t_done),
     ]

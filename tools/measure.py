@@ -56,7 +56,7 @@ def startup(folder):
         ("xtb_min_v", float(xtb_tail.min())),
         ("dac_headroom_v", float(supply - idac_tail.max())),
         ("f_xt_mhz", f_xt / 1e6),
-        ("idd_ua", 1e6 * float(idd_tail.mean())),
+        ("idd_ua", 1e6 * waveform.mean_over_periods(t_tail, idd_tail, 1.0 / F_NOMINAL)),
     ]
 
 

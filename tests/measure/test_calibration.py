@@ -10,9 +10,9 @@ from tools.diaxtal import crystal, waveform
 
 
 def record(code=11, vpp=0.7, idd=40e-6, frequency=12.06e6, done_at=300e-6, end=None, fail=False,
-           supply=1.8, step=1e-9):
+           supply=1.8, step=1e-9, times=None):
     end = done_at + 34e-6 if end is None else end
-    t = np.arange(0, end, step)
+    t = np.arange(0, end, step) if times is None else times
     table = {"time": t, "vsupply": np.full_like(t, supply), "idd": np.full_like(t, idd)}
     table["v(xt)"] = 0.4 + vpp / 2 * np.sin(2 * np.pi * frequency * t)
     table["v(done)"] = np.where(t > done_at, supply, 0.0)
@@ -35,6 +35,19 @@ def test_known_record():
     assert result["idd_ua"] == pytest.approx(40.0)
     assert result["freq_error_pct"] == pytest.approx(0.5, abs=0.01)
     assert result["t_done_us"] == pytest.approx(300.0, abs=0.01)
+
+
+def test_supply_current_is_a_time_average():
+    # 40 uA less a 20 uA sine, with 10 points in each period's low half and
+    # 100 in its high half: 40 uA over time, about 50 over samples.
+    period = 1 / 12e6
+    first = np.linspace(0, 0.5, 10, endpoint=False)
+    second = np.linspace(0.5, 1, 100, endpoint=False)
+    phase = np.concatenate((first, second))
+    t = (np.arange(0, 4100)[:, None] + phase[None, :]).ravel() * period
+    table = record(times=t)
+    table["idd"] = 40e-6 - 20e-6 * np.sin(2 * np.pi * t / period)
+    assert figures(table)["idd_ua"] == pytest.approx(40.0, rel=0.01)
 
 
 def test_code_bit_order():

@@ -27,45 +27,6 @@ def square(t, duty, high=1.8):
 
 
 # ----------------------------------------------------------------------------
-# Averages over whole periods
-# ----------------------------------------------------------------------------
-
-def test_cycle_means_of_offset_sine():
-    t = np.linspace(0, 10 * PERIOD, 10 * 400 + 1)
-    v = 0.7 + 0.25 * np.sin(2 * np.pi * t / PERIOD)
-    means = m.cycle_means(t, v, PERIOD)
-    assert len(means) == 10
-    assert means == pytest.approx(np.full(10, 0.7), abs=1e-6)
-
-
-def test_cycle_means_of_ramp():
-    t = np.linspace(0, 4 * PERIOD, 4 * 400 + 1)
-    means = m.cycle_means(t, 2.0 * t / PERIOD, PERIOD)
-    assert means == pytest.approx([1.0, 3.0, 5.0, 7.0], abs=1e-6)
-
-
-def test_drift_sign_and_size():
-    t = np.linspace(0, 6 * PERIOD, 6 * 400 + 1)
-    ripple = 0.3 * np.sin(2 * np.pi * t / PERIOD)
-    rising = 0.7 + 1e-3 * t / PERIOD + ripple
-    falling = 0.7 - 1e-3 * t / PERIOD + ripple
-    assert m.mean_drift(t, rising, PERIOD) == pytest.approx(5e-3, rel=1e-4)
-    assert m.mean_drift(t, falling, PERIOD) == pytest.approx(-5e-3, rel=1e-4)
-
-
-def test_averages_reject_bad_input():
-    t = np.linspace(0, 3 * PERIOD, 301)
-    with pytest.raises(MeasureError):
-        m.cycle_means(t, np.zeros_like(t), 0.0)
-    with pytest.raises(MeasureError):
-        m.cycle_means(t, np.zeros(10), PERIOD)
-    with pytest.raises(MeasureError):
-        m.cycle_means(t[:20], np.zeros(20), PERIOD)
-    with pytest.raises(MeasureError):
-        m.mean_drift(t[:150], np.zeros(150), PERIOD)
-
-
-# ----------------------------------------------------------------------------
 # Testbench figures
 # ----------------------------------------------------------------------------
 

@@ -7,6 +7,8 @@ import pytest
 
 from tools.diaxtal import waveform as w
 
+CYCLE = 1 / 12e6
+
 
 def square(duty, period=1e-6, cycles=10, points=2000):
     t = np.linspace(0, cycles * period, cycles * points + 1)
@@ -123,6 +125,45 @@ def test_settled_toggle():
     assert start == pytest.approx(30 * period, abs=0.01 * period)
     with pytest.raises(w.MeasureError):
         w.settled_toggle_time(t, v, 0.0, 2 * period)
+
+
+# ----------------------------------------------------------------------------
+# Averages over whole periods
+# ----------------------------------------------------------------------------
+
+def test_cycle_means_of_offset_sine():
+    t = np.linspace(0, 10 * CYCLE, 10 * 400 + 1)
+    v = 0.7 + 0.25 * np.sin(2 * np.pi * t / CYCLE)
+    means = w.cycle_means(t, v, CYCLE)
+    assert len(means) == 10
+    assert means == pytest.approx(np.full(10, 0.7), abs=1e-6)
+
+
+def test_cycle_means_of_ramp():
+    t = np.linspace(0, 4 * CYCLE, 4 * 400 + 1)
+    means = w.cycle_means(t, 2.0 * t / CYCLE, CYCLE)
+    assert means == pytest.approx([1.0, 3.0, 5.0, 7.0], abs=1e-6)
+
+
+def test_drift_sign_and_size():
+    t = np.linspace(0, 6 * CYCLE, 6 * 400 + 1)
+    ripple = 0.3 * np.sin(2 * np.pi * t / CYCLE)
+    rising = 0.7 + 1e-3 * t / CYCLE + ripple
+    falling = 0.7 - 1e-3 * t / CYCLE + ripple
+    assert w.mean_drift(t, rising, CYCLE) == pytest.approx(5e-3, rel=1e-4)
+    assert w.mean_drift(t, falling, CYCLE) == pytest.approx(-5e-3, rel=1e-4)
+
+
+def test_averages_reject_bad_input():
+    t = np.linspace(0, 3 * CYCLE, 301)
+    with pytest.raises(w.MeasureError):
+        w.cycle_means(t, np.zeros_like(t), 0.0)
+    with pytest.raises(w.MeasureError):
+        w.cycle_means(t, np.zeros(10), CYCLE)
+    with pytest.raises(w.MeasureError):
+        w.cycle_means(t[:20], np.zeros(20), CYCLE)
+    with pytest.raises(w.MeasureError):
+        w.mean_drift(t[:150], np.zeros(150), CYCLE)
 
 
 # ----------------------------------------------------------------------------

@@ -155,6 +155,39 @@ def settled_toggle_time(t, v, level, period, tolerance=0.2, cycles=20):
 
 
 # ----------------------------------------------------------------------------
+# Averages over whole periods
+# ----------------------------------------------------------------------------
+
+def cycle_means(t, v, period):
+    """Mean of v over each whole period from the first sample on."""
+    if period <= 0:
+        raise MeasureError("period must be positive")
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if len(t) < 2 or len(t) != len(v):
+        raise MeasureError("time and value columns differ or are too short")
+    count = int(np.floor((t[-1] - t[0]) / period * (1 + 1e-9)))
+    if count < 1:
+        raise MeasureError("record shorter than one period")
+    edges = t[0] + period * np.arange(count + 1)
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    at_edges = np.interp(edges, t, charge)
+    return np.diff(at_edges) / period
+
+
+def mean_over_periods(t, v, period):
+    return float(np.mean(cycle_means(t, v, period)))
+
+
+def mean_drift(t, v, period):
+    """Last whole-period mean less the first."""
+    means = cycle_means(t, v, period)
+    if len(means) < 2:
+        raise MeasureError("a drift needs two periods or more")
+    return float(means[-1] - means[0])
+
+
+# ----------------------------------------------------------------------------
 # Small signal
 # ----------------------------------------------------------------------------
 
