@@ -6,7 +6,7 @@ dac_dnl: DAC steps over all 32 codes at the amplifier's code-31 voltage
 .include benches/conditions/reference.spice
 .include benches/conditions/code_fixed.spice
 .option num_threads=1
-.param code=0
+.csparam vsupply = {vdd}
 
 * The amplifier leaves 0.530 V of headroom at code 31 at tt, 0.153 V at ss_cold
 * and 1.009 V at ff_hot (bench dac, drawn amplifier), picked here by the
@@ -17,7 +17,7 @@ dac_dnl: DAC steps over all 32 codes at the amplifier's code-31 voltage
 * supply, reference and code
 Vdd vdd 0 {vdd}
 Xref iref diaxtal_reference
-Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code={code}
+Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code=0
 
 Xdac iref code4 code3 code2 code1 code0 idac pbias nbias vdd 0 diaxtal_dac
 
@@ -26,11 +26,21 @@ Rhold idac hold 100
 Vhold hold 0 {vdd - headroom}
 
 .control
+* The code sources are set in place and each operating point is solved
+* without a reset, which rebuilds the circuit and takes most of the run.
 let current = vector(32)
 let k = 0
 while k < 32
-  alterparam code = $&k
-  reset
+  let bit4 = floor(k/16) - 2*floor(k/32)
+  let bit3 = floor(k/8) - 2*floor(k/16)
+  let bit2 = floor(k/4) - 2*floor(k/8)
+  let bit1 = floor(k/2) - 2*floor(k/4)
+  let bit0 = k - 2*floor(k/2)
+  alter @v.xcode.vb4[dc] = $&bit4 * $&vsupply
+  alter @v.xcode.vb3[dc] = $&bit3 * $&vsupply
+  alter @v.xcode.vb2[dc] = $&bit2 * $&vsupply
+  alter @v.xcode.vb1[dc] = $&bit1 * $&vsupply
+  alter @v.xcode.vb0[dc] = $&bit0 * $&vsupply
   * Old plots go first, so a failed operating point cannot leave a stale current.
   destroy all
   op

@@ -7,8 +7,10 @@ Squarer duty cycle from a 12 MHz sine at XT
 .include benches/conditions/reference.spice
 .option num_threads=1
 * Tight truncation control puts enough points on the clk_out edges that a
-* 1 ns step gives the duty cycle of a 0.1 ns one within 0.01 %, in a fifth
-* of the time.
+* 1 ns step reads the duty cycle within 0.08 % of a 0.1 ns one (0.5 V at tt
+* and ss_cold), in a fifth of the time. A drive that changes shape moves the
+* 1 ns figure by up to 0.06 %, because the points fall differently on the
+* edges.
 .option trtol=1
 
 * ----------------------------------------------------------------------------
@@ -17,11 +19,11 @@ Squarer duty cycle from a 12 MHz sine at XT
 
 .param vpp      = 0.5
 .param fxt      = 12e6
-* The deck starts from its operating point, so only the onset of the sine
-* moves the input mean, by about 3 mV. It decays with the coupling time
-* constant (2.5 Mohm and 1.0 pF, 3.3 us at ss_cold), so three of them pass
-* before the window opens and leave under 0.2 mV.
-.param tsettle  = 10u
+* The deck starts from its operating point, so the onset of the sine moves
+* the input mean by a few millivolts. It decays with the coupling time
+* constant (2.5 Mohm and 1.0 pF, 3.3 us at ss_cold), and 8 us leaves under
+* 0.3 mV at either amplitude when the window opens.
+.param tsettle  = 8u
 .param twindow  = 3u
 .param tstop    = {tsettle + twindow}
 .csparam tsettle = {tsettle}

@@ -118,9 +118,9 @@ nbias) bring that to under 1 mV and 2.5 mV.
 =======================
 
 A duty bench that measures 3 us after its operating point reads before the
-coupled input has settled. The bench waits 10 us, three time constants of
-the 2.5 Mohm and 1 pF input, and prints the drift of the input mean over
-its window (row ``duty_settled``). The sign-off tool took the drift of
+coupled input has settled. The bench first waited 10 us, three time
+constants of the 2.5 Mohm and 1 pF input, and prints the drift of the input
+mean over its window (row ``duty_settled``). The wait is now 8 us (note 37). The sign-off tool took the drift of
 0.02 mV as a figure lacking its prefix, so the bench lists it in
 ``as_printed``.
 
@@ -492,3 +492,42 @@ and a hundred in the high half fails the sample mean (50.4 uA against 40).
 The supply current of the clean-clone run of commit 3f8f58c was never
 recorded, because its calibration did not finish, so no published figure
 changes.
+
+37. Bench run times
+===================
+
+Three benches took most of the mismatch CPU time, and each was shortened
+with its figures compared against the old deck through ``signoff sim`` at
+the three corners and on four mismatch samples at tt, as listed in the
+table below. Times are for one run on a loaded machine (load 4 to 7 of 8),
+so they vary by about a third.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Time a run
+     - Largest change of a figure
+   * - ``trip`` (squarer)
+     - step ceiling 0.5 us in place of 10 ns
+     - 9.5 to 13 s, now 0.6 to 1.0 s
+     - 0.0008 mV of trip_error_mv and edge_offset_mv
+   * - ``dac_dnl``
+     - code sources altered in place, no reset between operating points
+     - 4.3 to 6.8 s, now 0.7 to 1.1 s
+     - none to six digits
+   * - ``duty``
+     - settle 8 us in place of 10 us
+     - 15 % fewer iterations
+     - 0.040 % of duty cycle, input drift 0.27 mV at most
+
+A drive whose amplitude rose smoothly over 0.5 us, with 5 us of settling,
+saved 39 % of the duty bench's iterations and agreed within 0.035 % on the
+nominal runs, but one mismatch sample moved by 0.056 %, over the 0.05 %
+allowed, so the sine was kept. The cause is the 1 ns step itself: against a
+0.1 ns step it reads the duty cycle 0.07 to 0.08 % low at 0.5 V (tt and
+ss_cold), mostly by placing the falling clock edge 70 to 120 ps early, and
+any change of the drive's shape moves where the points fall on the edges.
+With a 0.1 ns step the smooth drive matched the settled sine within
+0.003 %. The deck's comment on the step, which claimed 0.01 %, was corrected.

@@ -161,10 +161,12 @@ The cases of the second reading are listed in the table below.
        and a 3 us bench measures before the drift.
      - high
      - The input is biased through 2.5 Mohm from a matched replica stage
-       that never switches. The duty bench waits 10 us (three coupling time
+       that never switches. The duty bench waits 8 us (over two coupling time
        constants) and prints the drift of the input mean over its window.
      - Bench ``duty``. 48.1 to 50.2 % at 0.5 and 1.0 V peak to peak over
-       the corners, input drift under 0.1 mV (row ``duty_settled``).
+       the corners on the schematic; input drift within 1 mV (row
+       ``duty_settled``, 0.17 mV nominal and 0.27 mV on samples with the
+       8 us wait, design notes, note 37).
    * - S2
      - The swing line cannot close at ff_hot, and the planned fallback to a
        PMOS gain device would clip both followers at the supply.
