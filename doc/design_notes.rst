@@ -531,3 +531,68 @@ ss_cold), mostly by placing the falling clock edge 70 to 120 ps early, and
 any change of the drive's shape moves where the points fall on the edges.
 With a 0.1 ns step the smooth drive matched the settled sine within
 0.003 %. The deck's comment on the step, which claimed 0.01 %, was corrected.
+
+38. Threshold spread from a current difference
+==============================================
+
+The trip amplitude spread of note 34 was traced by moving one device's
+threshold by 5 mV at a time on the schematic at tt. In the first comparator
+the resistor current at the decision was the tail (two nbias units) less
+the fold current (two pbias units less one nbias unit), so the DAC's nbias
+chain entered with a weight of 12 to 14 mV of trip difference per mV of
+threshold, and each comparator unit with 4 to 5. That predicted 25 mV of
+sigma in the trip difference, about 55 mV peak to peak at XT, against the
+59 mV seen. The replica device now drains into the fold, where its current
+is compared with one pbias copy, and the tail on the valley side only sets
+the valley device's Vgs. The DAC's reference diode (XMref) is now the
+largest term, about 3 mV per mV, then the copy in the fold, 1.75 mV of
+sigma in all. Bench ``trip`` with 20 samples at each corner (``signoff
+sim``, extracted leaves, schematic comparator) gave the ranges in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Comparator
+     - tt
+     - ss_cold
+     - ff_hot
+   * - first, two pbias units in the fold
+     - 0.618 to 0.807 V, sigma 8.4 %, sample 11 high at the start
+     - not run
+     - not run
+   * - copy of W 16 L 4, resistor l 308
+     - 0.651 to 0.743 V, sigma 3.4 %
+     - 0.630 to 0.740 V, sigma 4.1 %
+     - 0.663 to 0.743 V, sigma 2.9 %
+   * - copy of 16 reference units, resistor l 220 (kept)
+     - 0.673 to 0.725 V, sigma 2.3 %
+     - 0.644 to 0.705 V, sigma 2.8 %
+     - 0.680 to 0.726 V, sigma 2.1 %
+
+The comparator draws 2.08 uA at tt (bench ``sensing``), against 3.06 uA
+before. The output has a third inverter, because out1 now falls at the trip.
+
+39. Long copy that does not track the reference
+===============================================
+
+A single W 32 L 8 copy in the fold moved the static trip by +14 % at
+ss_cold and -12 % at ff_hot against tt, because its threshold does not
+follow that of the L 2 reference diode over the corners. The copy is four
+strings of four W 8 L 2 units, the reference diode's own device at 16 times
+its area, which follows it within 1 to 3 %.
+
+40. Hysteresis on the new decision node
+=======================================
+
+With the replica device on the decision node, current fed into the replica
+source would raise the trip rather than lower it. The hysteresis current,
+about 93 nA from a narrow nbias device, is now taken from the valley source
+while ``above`` is asserted. It is about 4 mV of trip difference on a slow
+ramp at tt. On the sensing sweep the falling trip is 7.0 % below the rising
+one (0.651 against 0.700 V at tt), against 4.7 % before, most likely because
+out1 falls slowly on its 60 nA sink. This was not mended. The
+``static_hysteresis_mv`` of bench ``common_mode`` (1.07 mV at tt, -0.58 mV
+at ss_cold) no longer reads the hysteresis, because its extrapolation
+assumes a delay that grows with the square root of the ramp rate, which the
+slower output does not follow. No row uses that figure.
