@@ -73,7 +73,7 @@ Every analog leaf is one hand-written SPICE subcircuit in `netlist/`, on nfet_01
 | diaxtal_pseudo_resistor | a b vdd vss | Five nfet_01v8 of W 0.5 and L 20 in series with their gates on vdd, about 1.3 Mohm with XT at 0.45 V | 296 um2 | 35 fF |
 | diaxtal_dac | iref code4..code0 idac pbias nbias vdd vss | Reference diode and 31 PMOS units of 1 uA (W 8, L 2) in binary segments with series switches, pbias and nbias outputs | 2,860 um2 | 442 fF |
 | diaxtal_detector | xt valley replica pbias nbias vdd vss | PMOS valley follower (W 40, L 0.45) with a 1.57 pF hold capacitor, matched follower on the XT mean through a 1.5 us low-pass | 6,189 um2 | 342 fF |
-| diaxtal_comparator | valley replica above pbias nbias vdd vss | NMOS pair whose sources are joined by a 205 kohm res_high_po that carries 1 uA, folded output, small hysteresis | schematic | |
+| diaxtal_comparator | valley replica above pbias nbias vdd vss | NMOS pair whose sources are joined by a 205 kohm res_high_po, the replica device's current compared in a folded node with one pbias copy of 16 reference units, small hysteresis from the valley side | schematic | |
 | diaxtal_squarer | xt out gate trip pbias nbias vdd vss | 1 pF coupling into a current-limited NMOS stage biased from a non-switching replica stage, whose input (gate) and output (trip) are joined in the core | 4,655 um2 | 241 fF |
 
 The calibrator is `rtl/diaxtal_calibrator.sv`. It runs in ngspice through d_cosim with Verilator, from the wrapper `rtl/diaxtal_calibrator_cosim.sv`, and `benches/conditions/calibrator.spice` places it with its bridges and one sky130_fd_sc_hd__buf_1 per code bit. The wrapper prints one line each time the code, `done` or `fail` changes. The calibrator's ports are listed in the table below.
