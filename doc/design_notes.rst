@@ -596,3 +596,14 @@ out1 falls slowly on its 60 nA sink. This was not mended. The
 at ss_cold) no longer reads the hysteresis, because its extrapolation
 assumes a delay that grows with the square root of the ramp rate, which the
 slower output does not follow. No row uses that figure.
+
+The wider hysteresis shows in the lock. ``make calibrate`` at tt on the
+extracted leaves (commit b97c833) held code 10, because after the step from
+code 11 the amplitude settled at 0.678 V, between the falling and rising
+trips, and ``above`` stayed high. The first comparator had locked on code
+11 at 0.721 V (the same deck at commit 3f8f58c, note 35). The lock is still
+inside the 0.5 to 1.0 V of row ``amplitude_locked`` and the margin at the
+code is 4.57, but it now lies up to the hysteresis below the rising trip,
+which the threshold budget did not book. The start-up benches also take
+about 1 us longer than before (``make crossings``, design review section
+5), most likely because the copy of 16 units adds gate capacitance to pbias.

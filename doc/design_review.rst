@@ -250,10 +250,14 @@ crossings that the specification's ranges allow: ff_hot_low (ff, 1.7 V,
 125 C, low resistors and capacitors), ss_cold_low (ss, 1.7 V, -40 C, low
 resistors and capacitors) and ff_hot_high (ff, 1.9 V, 125 C, high resistors
 and capacitors). The slow and cold case is the CI corner ss_cold. The
-figures are listed in the table below, from ``make crossings`` on the
-extracted core (the five drawn leaves extracted, the comparator and the kit
-cells from their schematics), without mismatch samples. The earlier run on
-the schematic is given in brackets where a figure moved.
+figures are listed in the table below, from ``make crossings`` at commit
+b97c833 on the extracted core (the five drawn leaves extracted, the
+comparator and the kit cells from their schematics), without mismatch
+samples. The run before the comparator's change (design notes, note 38)
+is given in brackets where a figure moved. The trip amplitude at the
+passive crossings lies outside the one-way ramp of bench ``trip`` (0.57 to
+0.88 V), so it was taken from bench ``sensing``, run with ``signoff sim``
+at those two crossings.
 
 .. list-table::
    :header-rows: 1
@@ -264,45 +268,44 @@ the schematic is given in brackets where a figure moved.
      - ss_cold_low
      - ff_hot_high
    * - margin at code 31, at the corner's temperature
-     - 10.08 (10.05)
-     - 14.34 (14.94)
-     - 10.08 (10.06)
+     - 10.07 (10.08)
+     - 14.27 (14.34)
+     - 10.08
    * - DAC code 31 into the amplifier
      - 30.9 LSB
-     - 30.2 LSB (26.5)
-     - 31.0 LSB (30.9)
+     - 30.2 LSB
+     - 31.0 LSB
    * - settled XT at code 31, lowest XTB
      - 1.21 V, -0.045 V
-     - 1.40 V (1.42), -0.055 V (-0.057)
-     - 1.18 V, -0.044 V (-0.045)
+     - 1.38 V (1.40), -0.053 V (-0.055)
+     - 1.18 V, -0.044 V
    * - start-up to 0.5 V, clk_out steady
-     - 10.7 us (9.3), 10.0 us (8.6)
-     - 8.9 us (9.1), 8.6 us
-     - 9.7 us (9.6), 9.6 us (9.4)
+     - 11.2 us (10.7), 10.5 us (10.0)
+     - 10.1 us (8.9), 9.8 us (8.6)
+     - 10.7 us (9.7), 10.5 us (9.6)
    * - trip amplitude
-     - 0.679 V
-     - 0.570 V (0.569)
-     - 0.842 V
+     - 0.705 V (0.679)
+     - 0.544 V (0.570)
+     - 0.870 V (0.842)
    * - duty at 0.5 V peak to peak
-     - 48.0 % (50.1)
-     - 48.8 % (49.7)
-     - 47.9 % (50.0)
+     - 48.7 % (48.0)
+     - 48.3 % (48.8)
+     - 48.4 % (47.9)
+   * - calibration: code, XT, margin at the code, lowest over -40 to 125 C
+     - not run
+     - code 8, 0.581 V, 4.37, 2.99
+     - code 18, 0.854 V, 6.29, 6.29
 
-Every block works at the crossings. The threshold follows the resistor
-corner, because the offset current is the bench reference and does not
-track the resistor. The trip therefore spreads from 0.570 to 0.842 V over
-the passive crossings, and the second crossing lies above the 0.83 V of row
-``threshold``. The duty cycle fell by 1 to 2 % with the drawn squarer and
-the route estimate to the buffer, and stays inside 45 to 55 %.
-
-The whole circuit was calibrated at both passive crossings on the schematic
-(bench ``calibration``, outside CI). It locked on code 9 at 0.617 V peak to
-peak (ss_cold_low, margin 4.75 at the code) and on code 18 at 0.850 V
-(ff_hot_high, margin 6.25), so the locked amplitude row held at both. That
-calibration was not rerun on the extracted core, because each run takes
-about an hour of CPU there and was stopped to leave the cores to the CI run.
-Both crossings stay open in ``signoff/pending`` (key ``crossings``) until
-the threshold is made to track the resistor or the rows are shown to hold.
+Every block works at the crossings, and the whole circuit locks at both
+passive crossings with its amplitude inside 0.5 to 1.0 V and margins above
+2. The threshold follows the resistor corner, because the offset current is
+the bench reference and does not track the resistor. The trip therefore
+spreads from 0.544 to 0.870 V over the passive crossings, a little wider
+than with the first comparator, and lies outside the 0.55 to 0.83 V of row
+``threshold`` at both. Start-up is about 1 us later than before, most likely
+from the comparator's larger copy on pbias. The crossings stay open in
+``signoff/pending`` (key ``crossings``) until the threshold is made to track
+the resistor.
 
 6. Cases from the reading of the first whole circuit and the drawn core
 =======================================================================
