@@ -232,8 +232,8 @@ changes. The cases are listed in the table below.
      - With a mismatch sigma near 0.9 % the worst corner reaches 45.4 % at
        3 sigma.
      - low
-     - None yet. The duty row already runs 20 samples at every corner.
-     - Bench ``duty``, 47.3 % worst over 120 runs.
+     - A project row holds three sigma about the mean (see V1).
+     - Row ``duty_cycle_spread``: 45.80 % at worst (ss_cold, 0.5 V), clean-clone run of commit e0943a4.
    * - C5
      - The XTB and headroom lines fail at ss_cold, so a model that takes the
        DAC current as code times 1 uA would be 16 % off there.
@@ -333,7 +333,7 @@ table below.
      - The squarer's trip error is held to 15 mV by a row of its own, and
        the duty spread has a row of its own.
      - Row ``duty_cycle_spread`` (3 sigma about the mean over 20 samples at
-       every corner and amplitude): 45.83 % at worst (ss_cold, 0.5 V) and 52.55 % at best, met. Row ``duty_cycle``: worst sample 46.94 % (ff_hot, 0.5 V). Both missed (44.15 % and 43.0 %) before the squarer got its output inverter (design notes, note 32). Row ``trip_error`` of the
+       every corner and amplitude): 45.80 % at worst (ss_cold, 0.5 V) and 52.54 % at best, met in the clean-clone run of commit e0943a4. Row ``duty_cycle``: worst sample 46.94 % (ff_hot, 0.5 V). Both missed (44.15 % and 43.0 %) before the squarer got its output inverter (design notes, note 32). Row ``trip_error`` of the
        squarer's configuration: -8.96 mV worst over 60 samples (ff_hot), met.
    * - V2
      - The code is held while the die heats, and gm at a fixed current
@@ -342,7 +342,7 @@ table below.
      - low
      - None needed. The margin at the locked code is taken at -40, 27 and
        125 C inside the calibration bench.
-     - Row ``margin_locked_drift`` (at least 2): not measured in the clean-clone run, whose calibration was stopped at its 40-minute limit. Bench ``margin`` at ss_cold with code 10 held at 125 C gave 3.69 (``signoff sim``, outside CI).
+     - Row ``margin_locked_drift`` (at least 2): 3.34 at worst (ss_cold's code 9), met in the clean-clone run of commit e0943a4.
    * - V3
      - Only the squarer had been through mismatch.
      - medium
@@ -350,7 +350,7 @@ table below.
        fixed-seed samples at each corner, and the trip amplitude has a short
        bench with 20 samples.
      - The five block configurations (README, section 3) and row
-       ``threshold_mismatch``: 0.60 to 0.83 V, and sample 11 at every corner trips below the 0.55 V start of the ramp, so the row fails and is pending (design notes, note 34). The five block rows are met.
+       ``threshold_mismatch``: 0.644 to 0.726 V over 60 samples, met in the clean-clone run of commit e0943a4 after the comparator's decision path was changed (design notes, notes 34 and 38). The five block rows are met.
    * - V4
      - Three scripts parsed bench output, and the bench conditions sat in
        a folder beside the decks with a near name.
@@ -367,14 +367,14 @@ table below.
        ``sensing`` reports the detector's supply current, and ``stability``
        opens the squarer's loop through its ports.
      - Benches ``pulling``, ``sensing`` and ``stability`` on the extracted
-       core at every corner: frequency shift 3.14 ppm (ss_cold), phase margin 90.3 deg (ff_hot, 125 C).
+       core at every corner, clean-clone run of commit e0943a4: frequency shift 3.24 ppm (ss_cold), phase margin 90.9 deg (ff_hot, 125 C).
    * - W2
      - A circuit fault that patches only a schematic changes nothing once
        the leaf is drawn.
      - high
      - The amplifier fault patches the layout script and the schematic
        alike and rebuilds the layout.
-     - Fault ``amplifier_narrow_nmos``: not caught in the clean-clone run, because its entry did not rebuild the layout and the copy simulated the unchanged amplifier. The entry now has ``build = "make layout"``. With the patch applied to a copy and the layout rebuilt, bench ``margin`` gave 4.09 at ss_cold and 125 C, under the row's 5 (``signoff sim``, outside CI).
+     - Fault ``amplifier_narrow_nmos``: caught by row ``margin_max`` at 4.08 (ss_cold, 125 C) in the clean-clone run of commit e0943a4. An earlier run missed it, because its entry did not rebuild the layout and the copy simulated the unchanged amplifier.
    * - W3
      - The model follows its blocks, so its code row cannot catch a circuit
        fault, and a lock at codes 10 to 12 never uses the 16-unit group.
@@ -393,9 +393,11 @@ table below.
      - The added mismatch runs and block configurations add CPU time.
      - medium
      - The trip amplitude has a one-way ramp bench of its own, the block
-       configurations run beside the main one, and no fault aims at the
-       calibration bench.
-     - CPU table of the README: the run took 72 minutes with the calibration stopped at 40, against the 30 aimed at (design notes, note 31).
+       configurations run beside the main one at a lower priority, no fault
+       aims at the calibration bench, the calibration transient runs with
+       ngspice's default truncation tolerance, and three benches were
+       shortened (design notes, notes 35 and 37).
+     - CPU table of the README: the clean-clone run of commit e0943a4 took 34 minutes, against the 30 aimed at.
 
 7. Cases from the reading of the drawn core
 ===========================================
@@ -422,7 +424,7 @@ the plan and a list of the changes. The cases are listed in the table below.
      - medium
      - Not fixed. Row ``dac_full_scale`` holds the DC current, and the
        startup bench prints the headroom left in oscillation.
-     - Bench ``startup`` at ss_cold: the DAC is left 0.14 mV of headroom in oscillation at code 31 (figure ``dac_headroom_v``), against 153 mV at DC, so it leaves saturation at the XT peaks.
+     - Bench ``startup`` at ss_cold, clean-clone run of commit e0943a4: the DAC is left 0.68 mV of headroom in oscillation at code 31 (figure ``dac_headroom_v``), against 153 mV at DC, so it leaves saturation at the XT peaks. The calibration locks at codes 9 to 12, where this does not arise.
    * - D2
      - The route from the squarer's current-limited output to the clock
        buffer is a core net that no extraction covers, and 10 fF of it

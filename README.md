@@ -28,40 +28,48 @@ diaxtal is a self-calibrating 12 MHz Pierce crystal oscillator macro on SKY130 f
 
 ## 1. Results
 
-The figures below come from `.ci/run` in a clean clone of commit 3f8f58c on 8 cores, which ran `signoff run` on every configuration in `signoff/`. The main configuration `signoff/diaxtal.toml` ended SIGNOFF FAIL in that run, for three reasons that are mended since: the calibration bench was stopped at its limit of 40 minutes while its transients were at their last trial (the limit is now 90 minutes), the amplifier fault was planted without rebuilding the layout, so the copy simulated the unchanged amplifier (its entry now rebuilds the layout), and the new row threshold_mismatch failed before it was listed in `signoff/pending`, where it stands now. The whole main configuration has not been run again since those changes. Each drawn block's own configuration ended SIGNOFF PASS. In the column Source, "extracted core" means that the five drawn leaves were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics (signoff therefore prints such rows as met on the schematic). "Extracted block" means the block alone, extracted. No figure comes from the model yet. The worst value over the corners and samples is given, and the locked rows of the specification come first.
+The figures below come from `.ci/run` in a clean clone of commit e0943a4 on 8 cores, which ran `signoff run` on every configuration in `signoff/` and exited 0 after 34 minutes. The main configuration `signoff/diaxtal.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and each drawn block's own configuration ended SIGNOFF PASS. In the column Source, "extracted core" means that the five drawn leaves were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics (signoff therefore prints such rows as met on the schematic). "Extracted block" means the block alone, extracted. No figure comes from the model yet. The worst value over the corners and samples is given, and the locked rows of the specification come first.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
-| margin_max, code 31, real crystal (.ac) | at least 5 x rk | 10.084 x rk (10.084 to 14.328) | ff_hot temp=125 | extracted core | met |
-| margin_locked, locked code, real crystal (.ac) | at least 2 x rk | not finished in this run |  | extracted core | not yet measured on the drawn core |
-| amplitude_locked, XT after calibration | at least 0.5, at most 1 V | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
-| supply_current after calibration (tt) | at most 60 uA | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
-| duty_cycle, 20 mismatch samples | at least 45, at most 55 % | 46.937 % (46.937 to 51.825) | ff_hot vpp=0.5 sample 6 | extracted core | met |
-| frequency_shift, codes 8, 16, 31 | at most 10 ppm | 3.1439 ppm (0.38514 to 3.1439) | ss_cold | extracted core | met |
+| margin_max, code 31, real crystal (.ac) | at least 5 x rk | 10.081 x rk (10.081 to 14.258) | tt temp=125 | extracted core | met |
+| margin_locked, locked code, real crystal (.ac) | at least 2 x rk | 4.331 x rk (4.331 to 4.860) | ff_hot | extracted core | met |
+| amplitude_locked, XT after calibration | at least 0.5, at most 1 V | 0.654 V (0.654 to 0.703) | ss_cold | extracted core, whole circuit | met |
+| supply_current after calibration (tt) | at most 60 uA | 22.9 uA | tt | extracted core, whole circuit | met |
+| duty_cycle, 20 mismatch samples | at least 45, at most 55 % | 46.938 % (46.938 to 51.817) | ff_hot vpp=0.5 sample 6 | extracted core | met |
+| frequency_shift, codes 8, 16, 31 | at most 10 ppm | 3.242 ppm (0.385 to 3.242) | ss_cold | extracted core | met |
 | model_amplitude | at most 15 % | none |  | model | pending, model not built |
 | model_code | at most 1 LSB | none |  | model | pending, model not built |
-| calibrates_typical | at least 1 | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
-| calibrates | at least 1 | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
-| frequency_error on the scaled arm | at most 1 % | not finished in this run |  | extracted core, whole circuit | not yet measured on the drawn core |
-| loop_phase_margin, amplifier and squarer loops | at least 60 deg | 90.253 deg (90.253 to 104.71) | ff_hot temp=125 | extracted core | met |
-| startup_time to 0.5 V peak to peak | at most 50 us | 9.75 us (9.25 to 9.75) | ff_hot | extracted core | met |
+| calibrates_typical | at least 1 | 1 | tt | extracted core, whole circuit | met |
+| calibrates | at least 1 | 1 at every corner | | extracted core, whole circuit | met |
+| frequency_error on the scaled arm | at most 1 % | 0.190 % (0.074 to 0.190) | ss_cold | extracted core, whole circuit | met |
+| loop_phase_margin, amplifier and squarer loops | at least 60 deg | 90.9 deg (90.9 to 104.7) | ff_hot temp=125 | extracted core | met |
+| startup_time to 0.5 V peak to peak | at most 50 us | 10.83 us (10.42 to 10.83) | ss_cold | extracted core | met |
 | logic_bench, logic_reset | at most 0 | none |  | logic | pending, not built |
 | flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns | none |  | flow | pending, not built |
-| margin_20mhz (stretch) | at least 3 x rk | 6.772 x rk | ss_cold | extracted core | met (stretch) |
-| duty_cycle_spread, 3 sigma of 20 samples (project) | at least 45, at most 55 % | 45.832 % (45.832 to 52.55) | ss_cold vpp=0.5, 3sigma of 20 samples | extracted core | met |
-| margin_locked_drift, -40 to 125 C at the held code (project) | at least 2 x rk | not finished in this run |  | extracted core | not yet measured on the drawn core |
-| threshold_mismatch, 20 samples (project) | at least 0.55, at most 0.83 V | 0.603 to 0.827 V, and sample 11 of each corner below 0.55 V | every corner | extracted core | missed, pending |
-| threshold, trip amplitude (project) | at least 0.55, at most 0.83 V | 0.70322 V (0.68681 to 0.70322) | ss_cold | extracted core | met |
-| clock_start, clk_out steady from power-up (project) | at most 50 us | 9.3628 us (9.1302 to 9.3628) | tt | extracted core | met |
-| squarer_clock_start, squarer alone (project) | at most 50 us | 8.4128 us (7.0772 to 8.4128) | ss_cold | extracted core | met |
-| duty_settled, input drift in the duty window (project) | at least -1, at most 1 mV | 0.05693 mV (-0.028341 to 0.05693) | ss_cold | extracted core | met |
-| replica_tracking after a code step (project) | at most 6 us | 3.3333 us (2.5 to 3.3333) | ss_cold | extracted detector, schematic comparator | met |
-| comparator_range, highest common mode (project) | at least 1.5 V | 1.5979 V (1.5979 to 1.598) | ss_cold | schematic comparator | met |
-| swing_code31, settled XT at code 31 (project) | at least 0.84 V | 1.1718 V (1.1718 to 1.4006) | ff_hot | extracted core | met |
-| xtb_valley, lowest XTB at code 31 (project) | at least 0.05 V | -0.054778 V (-0.054778 to -0.044211) | ss_cold | extracted core | missed, pending |
-| dac_full_scale, code 31 into the amplifier (project) | at least 30 LSB | 30.22 LSB (30.22 to 30.953) | ss_cold | extracted core | met |
+| margin_20mhz (stretch) | at least 3 x rk | 6.747 x rk | ss_cold | extracted core | met (stretch) |
+| duty_cycle_spread, 3 sigma of 20 samples (project) | at least 45, at most 55 % | 45.802 % (45.802 to 52.54) | ss_cold vpp=0.5, 3sigma of 20 samples | extracted core | met |
+| margin_locked_drift, -40 to 125 C at the held code (project) | at least 2 x rk | 3.338 x rk (3.338 to 4.331) | ss_cold | extracted core | met |
+| threshold_mismatch, 20 samples (project) | at least 0.55, at most 0.83 V | 0.644 V (0.644 to 0.726) | ss_cold sample 18 | extracted core | met |
+| threshold, trip amplitude (project) | at least 0.55, at most 0.83 V | 0.674 V (0.674 to 0.705) | ss_cold | extracted core | met |
+| clock_start, clk_out steady from power-up (project) | at most 50 us | 10.62 us (9.86 to 10.62) | ss_cold | extracted core | met |
+| squarer_clock_start, squarer alone (project) | at most 50 us | 8.41 us (7.08 to 8.41) | ss_cold | extracted core | met |
+| duty_settled, input drift in the duty window (project) | at least -1, at most 1 mV | 0.099 mV (0.063 to 0.099) | tt | extracted core | met |
+| replica_tracking after a code step (project) | at most 6 us | 3.25 us (2.42 to 3.25) | ss_cold | extracted detector, schematic comparator | met |
+| comparator_range, highest common mode (project) | at least 1.5 V | 1.598 V | ss_cold | schematic comparator | met |
+| swing_code31, settled XT at code 31 (project) | at least 0.84 V | 1.173 V (1.173 to 1.390) | ff_hot | extracted core | met |
+| xtb_valley, lowest XTB at code 31 (project) | at least 0.05 V | -0.0537 V (-0.0537 to -0.0442) | ss_cold | extracted core | missed, pending |
+| dac_full_scale, code 31 into the amplifier (project) | at least 30 LSB | 30.22 LSB (30.22 to 30.95) | ss_cold | extracted core | met |
 
-The calibration transients of that run were stopped at 40 minutes at their last trial, at codes 10 (tt), 10 (ss_cold) and 12 (ff_hot), so no calibration figure on the drawn core is recorded here. The stand-alone `make calibrate` at tt, run earlier in this work on an intermediate netlist (amplifier and pseudo-resistor drawn, the first amplifier PMOS, the other leaves as schematics), locked on code 11 at 0.705 V peak to peak and 28.7 uA, with a margin of 4.98 at the code and 4.01 at worst over -40 to 125 C. The first schematic locked on codes 11, 10 and 12 at 0.703, 0.685 and 0.695 V.
+The calibration locked at every corner of that run, as listed in the table below (bench `calibration`, extracted core, whole circuit on the scaled arm, then .ac on the real crystal at the locked code). Every search took the same number of waits and raised `done` at 289.1 us.
+
+| Corner | Code | XT | Supply current | Margin at the code | Lowest margin, -40 to 125 C |
+|---|---|---|---|---|---|
+| tt | 10 | 0.678 V | 22.9 uA | 4.57 | 3.66 |
+| ss_cold | 9 | 0.654 V | 21.1 uA | 4.86 | 3.34 |
+| ff_hot | 12 | 0.703 V | 27.7 uA | 4.33 | 4.33 |
+
+Both planted faults were caught in the same run: the amplifier's narrow NMOS (layout and schematic alike) by row margin_max at 4.08, and the DAC unit left without its drain contact by LVS. The later commits change only documents and the reasons in `signoff/pending`.
 
 ## 2. Blocks
 
@@ -156,30 +164,29 @@ The second builds what the tests need and passes them (the measurement code's te
 
 ## 6. CPU time
 
-Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` of each configuration that `.ci/run` made in the clean clone named in section 1, where runs go side by side on 8 cores, so they are close to their CPU time. The whole of `.ci/run` took 72 minutes of wall time, with the calibration stopped at its 40-minute limit, so a run that lets the calibration finish will be longer.
+Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` of each configuration that `.ci/run` made in the clean clone named in section 1, from the run folder's first file to its last. All six configurations run at once on 8 cores, and the five block configurations run at a lower priority (`nice`), so a run of the main configuration is close to its CPU time on a busy core, while a block run also counts the time it waited for a core. The whole of `.ci/run` took 34 minutes of wall time.
 
 | Configuration | Bench | Runs | Each | Total |
 |---|---|---|---|---|
-| diaxtal | calibration | 3 | stopped at 40 min, unfinished | over 120 min |
-| diaxtal | duty | 123 | 29 to 167 s | 119 min |
-| diaxtal | trip | 60 | 27 to 95 s | 53 min |
-| diaxtal | startup | 3 | 301 to 370 s | 17 min |
-| diaxtal | squarer_startup | 3 | 98 to 114 s | 5.4 min |
-| diaxtal | sensing | 3 | 67 to 132 s | 4.6 min |
-| diaxtal | pulling | 3 | 39 to 43 s | 2.1 min |
-| diaxtal | common_mode | 3 | 35 to 45 s | 2.0 min |
-| diaxtal | margin | 9 | 6 to 14 s | 1.4 min |
-| diaxtal | tracking | 3 | 19 to 27 s | 1.1 min |
-| diaxtal | stability | 9 | 3 to 6 s | 0.6 min |
-| diaxtal | dac, margin20 | 4 | 1 to 2 s | 0.1 min |
-| diaxtal_squarer | trip | 60 | 21 to 95 s | 39 min |
-| diaxtal_dac | dac_dnl | 60 | 14 to 55 s | 24 min |
-| diaxtal_amplifier | amplifier_gm | 180 | 1 to 4 s | 6.7 min |
-| diaxtal_detector | detector_offset | 60 | 2 to 6 s | 3.1 min |
-| diaxtal_pseudo_resistor | pseudo_resistor | 60 | 1 to 5 s | 2.7 min |
+| diaxtal | calibration | 3 | 1,351 to 1,579 s | 73 min |
+| diaxtal | duty | 123 | 23 to 79 s | 88 min |
+| diaxtal | trip | 60 | 33 to 83 s | 63 min |
+| diaxtal | startup | 3 | 314 to 340 s | 16 min |
+| diaxtal | sensing | 3 | 124 to 151 s | 6.8 min |
+| diaxtal | squarer_startup | 3 | 99 to 107 s | 5.1 min |
+| diaxtal | common_mode | 3 | 46 to 57 s | 2.6 min |
+| diaxtal | tracking | 3 | 41 to 51 s | 2.3 min |
+| diaxtal | pulling | 3 | 23 to 25 s | 1.2 min |
+| diaxtal | margin, stability | 18 | 2 to 4 s | 1.0 min |
+| diaxtal | dac, margin20 | 4 | 2 s | 0.1 min |
+| diaxtal_amplifier | amplifier_gm | 180 | 1 to 16 s | 20 min |
+| diaxtal_dac | dac_dnl | 60 | 9 to 30 s | 19 min |
+| diaxtal_squarer | trip | 60 | 7 to 23 s | 14 min |
+| diaxtal_detector | detector_offset | 60 | 2 to 15 s | 7.8 min |
+| diaxtal_pseudo_resistor | pseudo_resistor | 60 | 1 to 13 s | 6.1 min |
 
-The calibration transient is the longest run and sets the wall time. On the drawn core it takes about twice the time of the first schematic (20 us of it timed outside CI, design notes, note 31), because the wider amplifier PMOS costs more per time point, the larger detector followers need more time points, and the extracted wiring adds a third. The transient therefore uses the KLU solver. The run is near an hour rather than the 30 minutes aimed at, and the duty and trip benches with their 180 mismatch runs take most of the remaining CPU.
+The calibration transient is the longest run and sets the wall time. It now runs with ngspice's default truncation tolerance, which the calibrator's XSPICE devices had cut to a seventh, and takes half the time with the same search and lock (design notes, note 35). The squarer trip and DAC linearity benches were shortened to a tenth of their time and the duty bench by 15 % (note 37). The duty and trip benches of the main configuration, with their 180 mismatch runs, still take about as much CPU as the three calibrations, so CI stays near 34 minutes rather than the 30 aimed at.
 
 ## 7. Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. Of this work, three items are open: the lowest XTB at code 31, which analysis and three attempts show out of reach with this amplifier (design notes, note 16), the spread of the trip amplitude over mismatch, which comes from the comparator's offset current (note 34), and the threshold at the crossings with low or high resistors (design review, section 5). The design notes are in `doc/design_notes.rst`, and the review of the plan with the run that covers each case is in `doc/design_review.rst`.
+Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. Of this work, two items are open: the lowest XTB at code 31, which analysis and three attempts show out of reach with this amplifier (design notes, note 16), and the threshold at the crossings with low or high resistors, 0.544 and 0.870 V (design review, section 5). The comparator's hysteresis grew to 7 % with its new decision path, so the lock can sit up to that far below the rising trip (note 40). The model, the logic bench, the flow and the datasheet are not built yet. The design notes are in `doc/design_notes.rst`, and the review of the plan with the run that covers each case is in `doc/design_review.rst`.
