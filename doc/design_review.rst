@@ -424,7 +424,7 @@ the plan and a list of the changes. The cases are listed in the table below.
      - medium
      - Not fixed. Row ``dac_full_scale`` holds the DC current, and the
        startup bench prints the headroom left in oscillation.
-     - Bench ``startup`` at ss_cold, clean-clone run of commit e0943a4: the DAC is left 0.68 mV of headroom in oscillation at code 31 (figure ``dac_headroom_v``), against 153 mV at DC, so it leaves saturation at the XT peaks. The calibration locks at codes 9 to 12, where this does not arise.
+     - Bench ``startup`` at ss_cold, clean-clone run of commit e0943a4: the DAC is left 0.68 mV of headroom in oscillation at code 31 (figure ``dac_headroom_v``), against 153 mV at DC, so it leaves saturation at the XT peaks.
    * - D2
      - The route from the squarer's current-limited output to the clock
        buffer is a core net that no extraction covers, and 10 fF of it
