@@ -532,6 +532,14 @@ any change of the drive's shape moves where the points fall on the edges.
 With a 0.1 ns step the smooth drive matched the settled sine within
 0.003 %. The deck's comment on the step, which claimed 0.01 %, was corrected.
 
+The main configuration's trip bench runs at a 1 ns step ceiling, one point
+a nanosecond with no truncation limit, so a 2 ns ceiling would halve it.
+With 4 samples at tt and ss_cold (``signoff sim``) the 2 ns ceiling raised
+every trip amplitude by 3.5 to 6.8 mV, while a 0.5 ns ceiling at tt lowered
+them by 1.6 to 1.7 mV against 1 ns, because the valley follower is read on
+the sharp bottom of each cycle. The 1 ns ceiling, within 0.25 % of 0.5 ns,
+was kept.
+
 38. Threshold spread from a current difference
 ==============================================
 
