@@ -42,12 +42,11 @@ def startup(folder):
     end = t[-1]
     tail = end - 5e-6
     times, envelope = waveform.cycle_peak_to_peak(t, xt, 1.0 / F_NOMINAL)
-    _, xt_tail = waveform.window(t, xt, tail, end)
+    t_tail, xt_tail = waveform.window(t, xt, tail, end)
     _, xtb_tail = waveform.window(t, waveform.column(table, "v(xtb)"), tail, end)
     _, idac_tail = waveform.window(t, waveform.column(table, "idac"), tail, end)
     _, idd_tail = waveform.window(t, waveform.column(table, "idd"), tail, end)
-    t_tail, xt_part = waveform.window(t, xt, tail, end)
-    f_xt = waveform.frequency(t_tail, xt_part, float(xt_tail.mean()))
+    f_xt = waveform.frequency(t_tail, xt_tail, float(xt_tail.mean()))
     clock = waveform.settled_toggle_time(t, waveform.column(table, "v(clk_out)"), supply / 2, 1.0 / f_xt)
     return [
         ("t_start_us", 1e6 * waveform.first_time_at_least(times, envelope, 0.5)),
