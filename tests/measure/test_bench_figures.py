@@ -6,19 +6,11 @@ import numpy as np
 import pytest
 
 from tools import measure
+from tests.measure.tables import write_table
 from tools.diaxtal.waveform import MeasureError
 
 PERIOD = 1 / 12e6
 RISE = 10e-6
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([np.atleast_1d(columns[name]) for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{x:.12e}" for x in row) + "\n")
 
 
 # ----------------------------------------------------------------------------

@@ -7,18 +7,10 @@ import pytest
 
 from tools import measure
 from tools.diaxtal import squarer_measure as m
+from tests.measure.tables import write_table
 from tools.diaxtal.waveform import MeasureError
 
 PERIOD = 1 / 12e6
-
-
-def write_table(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(names) + "\n")
-        for row in rows:
-            handle.write(" " + " ".join(f"{x:.12e}" for x in row) + "\n")
 
 
 def square(t, duty, high=1.8):
