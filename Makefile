@@ -10,6 +10,9 @@ PYTHON  ?= python3
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/flow.mk
+include mk/curves.mk
+include mk/logic_bench.mk
 
 .PHONY: all deps check-kit sim calibrate crossings figures test test-measure signoff clean
 
@@ -65,7 +68,7 @@ figures: layout
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: deps check-kit test-measure logic-test
+test: deps check-kit test-measure logic-test flow-test logic-bench-test logic-bench
 
 test-measure: deps
 	$(PYTHON) -m pytest -q tests/measure

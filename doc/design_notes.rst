@@ -615,3 +615,112 @@ code is 4.57, but it now lies up to the hysteresis below the rising trip,
 which the threshold budget did not book. The start-up benches also take
 about 1 us longer than before (``make crossings``, design review section
 5), most likely because the copy of 16 units adds gate capacitance to pbias.
+
+41. Rn of a current-driven macro depends on the amplitude's history
+===================================================================
+
+The model's Rn against amplitude is read on the whole macro with pins, C0
+and the real DAC, a 12 MHz sine current in place of the motional arm
+(``tools/diaxtal/model.py``). The figures below come from its block decks,
+run by hand at tt, ss_cold and ff_hot with the headers and extracted cells
+of the clean-clone run of e0943a4, and are compared with the settled XT
+amplitude that the whole circuit held at each code in that run.
+
+A current ramp from zero gave an Rn that depended on the ramp's rate and
+direction. At code 10 and tt, Rn fell through rk at 0.57 V peak to peak on a
+40 us rising ramp and at 0.63 V on an 80 us one, while the whole circuit
+locked code 10 at 0.678 V. Held at one current after a larger amplitude,
+Rn kept rising for 40 us (code 11 at 0.671 V: 6.6 to 12.0 ohm). The bias of
+XT keeps the history of the amplitude for 15 to 20 us, and a ramp that
+starts at the operating point drags the mean of XT down from 0.58 V.
+
+Three schedules were tried, as listed in the table below. The third is
+kept, because its amplitude is within 5 % at every corner, its curves are
+monotonic over the lock range, and it costs 3.5 CPU-minutes a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Schedule
+     - tt, code and V
+     - ss_cold
+     - ff_hot
+   * - whole circuit, run of e0943a4
+     - 10, 0.678
+     - 9, 0.654
+     - 12, 0.703
+   * - 1. mean of a rising and a falling 15 us ramp, codes 10, 31, 5
+     - Rn = rk at 0.63 V at code 10, 7 % low
+     - not run
+     - not run
+   * - 2. falling 20 us ramps from 1.25 V, codes 23, 15, 11, 7
+     - 10, 0.717
+     - 12, 0.873
+     - 10, 0.682
+   * - 3. falling 35 us ramps from 0.95 to 0.45 V, codes 13 and 9
+     - 12, 0.696
+     - 10, 0.686
+     - 16, 0.700
+
+The curves of schedule 2 dip below rk between 0.5 and 0.66 V at the lower
+codes. The model's amplitude then collapses after a failed trial and the
+search climbs, which gave code 12 at ss_cold. With schedule 3 the locked
+amplitude of the model is within 5 % of the transistors' at every corner,
+so row ``model_amplitude`` is met, but the model locks 2 codes high at tt
+and 4 at ff_hot, because the current-driven macro settles near 0.58 V at
+code 9 and 0.72 V at code 13 at tt, where the oscillator held 0.626 V at
+code 9 and 0.72 V at code 11. The cause of this offset of about two codes
+was not found. Row ``model_code`` stays pending with these three attempts.
+
+42. Squarer kept in the Rn record
+=================================
+
+A lighter record without the squarer and comparator, with 0.5 pF for the
+squarer's input, ran six times faster, but its XT mean sat 0.06 V higher at
+the same amplitude (0.456 against 0.394 V at 0.62 V peak to peak, code 10,
+tt), so the whole macro is kept. A 4 ns step made the XT mean wander by
+0.15 V, and 2 ns was kept. Against a 1 ns run of the same ramp, Rn agreed
+within 5 %.
+
+43. DAC probe sharing the reference
+===================================
+
+A second DAC for the current table, placed in the Rn deck on the same iref
+node, split the 1 uA reference with the macro's DAC, so both ran at half
+current. The table now comes from its own deck with its own reference, the
+DAC into the self-biased amplifier as in bench ``dac``. It also holds the
+trip record, so the kit is loaded twice a corner, not three times.
+
+44. Icarus crash on an indexed output argument
+==============================================
+
+Icarus 13 crashed (segmentation fault in vvp) when ``load()`` of the model
+passed an array element indexed by an automatic loop variable as a task's
+output argument. The reader now returns each number from a function.
+
+45. Four-cycle waits decided on the previous code
+=================================================
+
+The logic bench found that at ``wait_log2`` of 2 or less the calibrator's
+four-cycle wait took two of its four synchronised samples from before the
+code change, because the synchroniser is two cycles deep. The start-up wait
+at reset release never passed, and a raised check code always failed once,
+so a search locked one code high (15 in place of 14). Short waits are now
+stretched to eight cycles. The waits in use (``wait_log2`` 5 and 10) are
+not affected.
+
+46. Planted DAC unit at the wrong length
+========================================
+
+The fault ``dac_unit_short.patch`` draws one unit of the code-8 group at
+L 1, in the layout script and the schematic alike. LVS still matches, and
+the DAC configuration's DNL row reads 1.64 LSB at tt (``signoff sim`` on the
+extracted DAC of a patched copy), so the unit gives 2.6 times its share.
+Its drain and gate contacts move with the shorter device, because the
+generator keeps the source edge of the device where it was.
+
+With the patched DAC extracted, the model's own block decks at tt (run by
+hand, schedule 3 of note 41) read 9.66 uA at code 8 against 8.0 uA, and the
+model locked code 10 at 0.710 V in place of code 12 at 0.696 V. The fault
+thus moves the model's lock by two codes, while ``model_code`` compares the
+model with transistors that carry the same fault.

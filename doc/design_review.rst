@@ -379,16 +379,27 @@ table below.
      - The model follows its blocks, so its code row cannot catch a circuit
        fault, and a lock at codes 10 to 12 never uses the 16-unit group.
      - high
-     - Not built yet. The DAC's DNL row is in place for a fault in a unit
-       of the 8-unit group.
-     - Pending (keys ``model`` and ``fault_model``).
+     - Fault ``dac_unit_short`` draws one unit of the 8-unit group at L 1 in
+       the layout script and the schematic alike. LVS matches, and the DAC
+       configuration's DNL row catches it in seconds at every corner. No
+       fault aims at the calibration bench.
+     - The faults check of ``signoff/diaxtal_dac.toml`` in the clean-clone
+       run named in the README. Outside CI, the patched DAC read 1.64 LSB of
+       DNL at tt, and the model's own block runs on it moved the model's
+       lock at tt from code 12 to code 10 (design notes, note 46).
    * - W4
      - A voltage sine on XT fixes its DC level and loses the self-bias, so
        the model's Rn against amplitude would be off.
      - high
-     - Not built yet. The model's amplifier runs will drive a sine current
-       in place of the motional arm.
-     - Pending (key ``model``).
+     - Rn is read with a 12 MHz sine current in place of the motional arm,
+       with the whole macro, pins, C0 and the real DAC in place, on slow
+       falling ramps after a hold at a larger amplitude, because the bias of
+       XT keeps the amplitude's history for 15 to 20 us (design notes, note
+       41).
+     - Rows ``model_amplitude`` and ``model_code`` at every corner in the
+       calibration bench of the clean-clone run named in the README. The
+       amplitude was within 5 % at every corner in the block runs of note
+       41, and the code was 1 to 4 LSB high, so ``model_code`` is pending.
    * - W5
      - The added mismatch runs and block configurations add CPU time.
      - medium

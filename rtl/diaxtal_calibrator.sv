@@ -56,10 +56,11 @@ module diaxtal_calibrator (
     // Wait timer
     // ------------------------------------------------------------------------
 
-    // Waits shorter than four cycles are stretched to four, because a pass
-    // needs four synchronised samples taken inside the same wait.
+    // Waits shorter than eight cycles are stretched to eight. A pass needs
+    // four synchronised samples, and the synchroniser is two cycles deep, so
+    // in a shorter wait some samples would still show the code before.
     always_comb begin
-        wait_shift = (wait_log2 < 4'd2) ? 4'd2 : wait_log2;
+        wait_shift = (wait_log2 < 4'd3) ? 4'd3 : wait_log2;
         wait_last  = (16'd1 << wait_shift) - 16'd1;
         wait_end   = (wait_count >= wait_last);
         wait_pass  = above_sync & (&history);

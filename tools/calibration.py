@@ -6,12 +6,13 @@
 import os
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from tools.diaxtal import crystal, waveform  # noqa: E402
+from tools.diaxtal import crystal, model, waveform  # noqa: E402
 
 F_NOMINAL = 12.0e6
 WAIT_LOG2 = 5
@@ -246,19 +247,84 @@ def typical_setup(folder):
     return str(header), str(netlist), 1.8
 
 
-def calibrate(header, netlist, folder, supply):
+# ----------------------------------------------------------------------------
+# Model at the same corner
+# ----------------------------------------------------------------------------
+
+REAL_CLOCK_HZ = 32768.0
+REAL_WAIT_LOG2 = 10
+REAL_LIMIT_S = 2.0
+
+
+def model_blocks(header, netlist, folder):
+    """Block runs of the model at the corner, and the parameters they give."""
+    blocks = folder / "model"
+    blocks.mkdir(exist_ok=True)
+    (blocks / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    deck_includes = includes(header, netlist, "netlist/diaxtal_core.spice", "benches/conditions/crystal.spice",
+                             "benches/conditions/pins.spice", "benches/conditions/reference.spice",
+                             "benches/conditions/code_fixed.spice")
+    run_ngspice(blocks, "blocks", model.block_deck(deck_includes))
+    run_ngspice(blocks, "trip", model.trip_deck(deck_includes))
+    return model.block_parameters(blocks)
+
+
+def model_figures(folder, parameters, celsius, transistors):
+    """The calibrator around the model on the scaled arm and the real crystal."""
+    blocks = folder / "model"
+    scaled = crystal.arm("scaled")
+    model.write_parameters(blocks / "scaled.txt", parameters, scaled["Lk"], scaled["Rk"], celsius)
+    on_scaled = model.run_model(blocks, "scaled", blocks / "scaled.txt", CLOCK_HZ, WAIT_LOG2, RESET_RELEASE_S,
+                                SEARCH_LIMIT_S + WAIT_S)
+    real = crystal.arm("real")
+    model.write_parameters(blocks / "real.txt", parameters, real["Lk"], real["Rk"], celsius)
+    on_real = model.run_model(blocks, "real", blocks / "real.txt", REAL_CLOCK_HZ, REAL_WAIT_LOG2, RESET_RELEASE_S,
+                              REAL_LIMIT_S)
+
+    figures = [
+        ("model_code", on_scaled["code"]),
+        ("model_vpp", on_scaled["vpp"]),
+        ("model_trip_rise_vpp", parameters["trip_rise"]),
+        ("model_trip_fall_vpp", parameters["trip_fall"]),
+        ("model_lag_us", 1e6 * parameters["lag"]),
+    ]
+    if on_scaled["done"] == 1.0:
+        figures += [
+            ("model_vpp_error_pct", 100.0 * abs(on_scaled["vpp"] - transistors["vpp"]) / transistors["vpp"]),
+            ("model_code_error_lsb", abs(on_scaled["code"] - transistors["code"])),
+        ]
+    if on_real["done"] == 1.0:
+        figures += [("model_real_code", on_real["code"]), ("calibration_time_ms", 1e3 * on_real["t_done_s"])]
+    return figures
+
+
+def calibrate(header, netlist, folder, supply, celsius):
     library = ROOT / "build" / "cosim" / "diaxtal_calibrator_cosim.so"
     if not library.is_file():
         raise waveform.MeasureError(f"{library} is missing (make cosim)")
     (folder / ".spiceinit").write_text(SPICEINIT + f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
-    run_ngspice(folder, "transient", transient_deck(header, netlist, library, supply))
-    figures = transient_figures(waveform.read_table(folder / "calibration.dat"))
-    if dict(figures)["done"] == 1.0:
-        code = int(dict(figures)["code"])
-        run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
-        figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
-        figures.append(("margin_drift", drift_figure(folder)))
-    return figures
+
+    # The model's block runs need nothing from the transient, so they run
+    # beside it and leave the wall time to the transient alone.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        blocks = pool.submit(model_blocks, header, netlist, folder)
+        run_ngspice(folder, "transient", transient_deck(header, netlist, library, supply))
+        figures = transient_figures(waveform.read_table(folder / "calibration.dat"))
+        if dict(figures)["done"] == 1.0:
+            code = int(dict(figures)["code"])
+            run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
+            figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
+            figures.append(("margin_drift", drift_figure(folder)))
+        try:
+            parameters, model_error = blocks.result(), None
+        except waveform.MeasureError as error:
+            parameters, model_error = None, error
+    if model_error is None and dict(figures)["done"] == 1.0:
+        try:
+            figures += model_figures(folder, parameters, celsius, dict(figures))
+        except waveform.MeasureError as error:
+            model_error = error
+    return figures, model_error
 
 
 def main(argv):
@@ -273,20 +339,28 @@ def main(argv):
             folder = Path(argv[2]).resolve()
             folder.mkdir(parents=True, exist_ok=True)
             header, netlist, supply = typical_setup(folder)
+            celsius = 27.0
         else:
             header = os.environ["SIGNOFF_HEADER"]
             netlist = os.environ["SIGNOFF_NETLIST"]
             folder = Path(os.environ["SIGNOFF_DIR"])
             supply = float(os.environ["SIGNOFF_VDD"])
+            celsius = float(os.environ["SIGNOFF_TEMP"])
     except KeyError as missing:
         print(f"calibration: {missing} is not set", file=sys.stderr)
         return 2
     try:
-        figures = calibrate(header, netlist, folder, supply)
+        figures, model_error = calibrate(header, netlist, folder, supply, celsius)
     except waveform.MeasureError as error:
         print(f"calibration: {error}", file=sys.stderr)
         return 1
+
+    # A failed model run still fails the bench, after the transistors'
+    # figures are printed.
     waveform.print_figures(figures)
+    if model_error is not None:
+        print(f"calibration: model: {model_error}", file=sys.stderr)
+        return 1
     if typical and dict(figures)["done"] != 1.0:
         print("calibration: the search did not lock", file=sys.stderr)
         return 1

@@ -324,20 +324,20 @@ module diaxtal_calibrator_tb;
         end_case();
     endtask
 
-    // The start-up wait at reset release fails, because the synchroniser
-    // starts low, so with above held high the search runs on the second wait.
+    // With above held high every wait passes, from the start-up wait at
+    // reset release on, and the search clears every bit.
     task automatic short_wait_case();
         int first_change;
         int cycles;
 
-        begin_case("short_wait_stretched_to_four_cycles");
+        begin_case("short_wait_stretched_to_eight_cycles");
         @(negedge clk);
         force_enable = 1'b1;
         force_level  = 1'b1;
         start_search(1, threshold_for(8));
         first_change = 0;
         cycles       = 0;
-        while (!(done || fail) && cycles < 64) begin
+        while (!(done || fail) && cycles < 128) begin
             @(posedge clk);
             #1;
             cycles++;
@@ -345,7 +345,7 @@ module diaxtal_calibrator_tb;
                 first_change = cycles;
         end
         expect_true(first_change == 8, $sformatf("first trial at cycle %0d, expected 8", first_change));
-        expect_true(cycles == 32, $sformatf("done at cycle %0d, expected 32", cycles));
+        expect_true(cycles == 56, $sformatf("done at cycle %0d, expected 56", cycles));
         expect_true(done === 1'b1 && fail === 1'b0 && code === 5'd0, "expected lock on code 0");
         force_enable = 1'b0;
         end_case();

@@ -139,12 +139,16 @@ The benches are ngspice decks in `benches/`, with the bench conditions that they
 | startup | power-up at code 31 on the scaled arm, 60 us |
 | squarer_startup | the squarer alone from power-up with 0.5 V peak to peak at XT |
 | duty | XT driven by a sine of 0.5 and 1.0 V peak to peak through the pin network, squarer with its buffer and load, 20 mismatch samples |
-| calibration | whole circuit from a supply ramp on the scaled arm with the calibrator in d_cosim, until one wait after `done`, then .ac on the real crystal at the locked code, at the corner's temperature and at -40, 27 and 125 C |
+| calibration | whole circuit from a supply ramp on the scaled arm with the calibrator in d_cosim, until one wait after `done`, then .ac on the real crystal at the locked code, at the corner's temperature and at -40, 27 and 125 C; beside the transient, the model's block runs at the same corner, then the calibrator around the model in Icarus on the scaled arm and on the real crystal (section 4.1) |
 | dac | DAC current and headroom at codes 1 and 31 into the self-biased amplifier |
 | sensing | detector and comparator with a slowly growing and falling XT amplitude, trip amplitudes and follower levels |
 | trip | the rising trip alone under a one-way ramp, 20 mismatch samples |
 | tracking | detector with a step of XT amplitude and mean as at a code change |
 | common_mode | comparator alone over its input common mode |
+| resistor_noise | .noise of one res_high_po against 4kT/R of its own resistance |
+| phase_noise | .noise across the crystal pins at the locked code, and the phase-noise estimate of `tools/phase_noise.py` |
+| logic | the calibrator around the model in Icarus, 14 self-checking cases and the reset test (`tools/logic_bench.py`), once |
+| flow | the calibrator through the stock OpenROAD flow for sky130hd at the slow and fast corners with a 5 % derate (`flow/run_flow.sh`), once |
 
 The scaled arm keeps rk (12 ohm) and C0 (4 pF) of the real crystal, with Lk 31.8 uH (Q 200 at 12 MHz) and Ck 9.62 pF, so its envelope settles in microseconds. The real crystal is Lk 24 mH, Ck 7.368 fF, rk 12 ohm and C0 4 pF. Each pin has a 1.5 pF pad, a 1 nH and 0.1 ohm lead, 1.0 pF of pin and trace, and a 15 pF board capacitor with 0.2 ohm. The reference is 1 uA sunk from iref with 100 Mohm and 1 pF. The clock is 1 MHz with 5 ns edges through a sky130_fd_sc_hd__buf_1. The output is loaded by one sky130_fd_sc_hd__clkbuf_4 input and 50 fF.
 

@@ -1,0 +1,199 @@
+<!-- ----------------------------------------------------------------------------
+datasheet.md    diaxtal datasheet, first draft
+----------------------------------------------------------------------------- -->
+
+# diaxtal datasheet
+
+Self-calibrating 12 MHz Pierce crystal oscillator macro, SKY130, 1.7 to 1.9 V, -40 to 125 C.
+
+## 1. Description
+
+diaxtal drives a 12 MHz crystal between the pins XT and XTB and delivers a CMOS clock on clk_out. The amplifier is a current-starved CMOS inverter whose bias current is set by a 5-bit PMOS current DAC in steps of 1 uA. The macro starts the crystal at full current (code 31), which gives a negative-resistance margin of at least 10 times the crystal's motional resistance rk. A successive-approximation calibrator then searches for the lowest code that still holds the XT amplitude above a threshold of 0.70 V peak to peak, and keeps that code. After calibration the macro draws 22.9 uA at typical conditions, including the reference mirror and the output buffer.
+
+The amplitude is sensed as the depth of the XT valleys below the XT mean. A valley follower with a hold capacitor and a matched follower on the filtered XT mean feed a comparator, whose offset is a copy of the reference current in a res_high_po resistor. An AC-coupled, current-limited inverter turns XT into the clock, followed by a sky130_fd_sc_hd__clkbuf_1.
+
+## 2. Block diagram
+
+The macro is built as shown below.
+
+```
+              iref (1 uA sunk by the bench)
+                 |
+           +-----v------+  pbias, nbias to every block
+           |    dac     |-----------------------------+
+           | 31 x 1 uA  |                             |
+           +-----+------+                             |
+      code[4:0]  | idac (PMOS source, no bypass)      |
+   +-------------+                                    |
+   |       +-----v------+        +-------------+      |
+   |  XT o-+ amplifier  +-o XTB  |   squarer   |      |
+   |    |  +------------+   |    | AC coupled  +--> clkbuf --> clk_out
+   |    |                   |    +------^------+
+   |    +--[ pseudo_resistor ]--+       | XT
+   |    |                               |
+   |    +--> detector: valley, replica of mean --> comparator --> above
+   |                                       (offset: Iref copy in res_high_po)
+   +--- calibrator (SystemVerilog SAR, low-frequency clock) <-- above
+```
+
+## 3. Pins
+
+The analog core (`diaxtal_core`) and the calibrator (`diaxtal_calibrator`) have the pins listed in the table below. The signals code[4:0] and above join the two inside the macro.
+
+| Pin | Direction | Description |
+|---|---|---|
+| XT | analog | Amplifier input, crystal terminal with its board capacitor C1 |
+| XTB | analog | Amplifier output, crystal terminal with its board capacitor C2 |
+| iref | analog in | Reference current, 1 uA sunk from the pin |
+| clk_out | out | Clock output, sky130_fd_sc_hd__clkbuf_1 |
+| clk | in | Low-frequency calibration clock |
+| rst_n | in | Asynchronous reset, active low, sets code 31 |
+| wait_log2[3:0] | in | Wait per trial, 2^wait_log2 clock cycles |
+| done | out | Search finished on a code that holds |
+| fail | out | No amplitude held in the start-up window, or code 31 failed its check |
+| code[4:0] | internal | DAC code from the calibrator |
+| above | internal | Comparator output, XT amplitude above the threshold |
+| vdd, vss | supply | 1.7 to 1.9 V |
+
+## 4. Operating conditions
+
+The macro is specified over the conditions in the table below.
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.7 to 1.9 V |
+| Temperature | -40 to 125 C |
+| Reference current | 1.0 uA, source impedance 100 Mohm and 1 pF |
+| Crystal | 12 MHz, Lk 24 mH, Ck 7.368 fF, rk 12 ohm, C0 4 pF (fs 11.968 MHz, Q 150,400) |
+| Each crystal pin | 1.5 pF pad, 1 nH and 0.1 ohm lead, 1.0 pF pin and trace, 15 pF board capacitor with 0.2 ohm |
+| Output load | One sky130_fd_sc_hd__clkbuf_4 input and 50 fF |
+| Calibration clock | 1 MHz with 5 ns edges in the testbenches |
+
+A wait must last at least five envelope time constants (2 Lk / rk) of the crystal in use. That is 20 ms for the crystal above, for example wait_log2 = 10 at 32.768 kHz. The testbenches use wait_log2 = 5 at 1 MHz with the scaled arm of section 7.
+
+The corners at which every row of section 5 is judged are listed in the table below.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.7 V | -40 C | high |
+| ff_hot | ff | 1.9 V | 125 C | low |
+
+## 5. Characteristics
+
+All figures in this section come from the clean-clone CI run of commit e0943a4 (`.ci/run`, `signoff run signoff/diaxtal.toml`), which ended SIGNOFF OPEN with every failed row on the pending list. In the column Source, "extracted core" means that the five drawn blocks were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics. The sign-off tool therefore reports these rows as met on the schematic. The worst value over the corners, temperatures and mismatch samples is given. Rows marked "not yet measured" have no figure yet and stand in the pending list (section 10).
+
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| margin_max, code 31, real crystal (.ac), -40 to 125 C | at least 5 x rk | 10.08 x rk | tt, 125 C | extracted core |
+| margin_locked, locked code, real crystal (.ac) | at least 2 x rk | 4.33 x rk | ff_hot | extracted core |
+| amplitude_locked, XT after calibration | 0.5 to 1.0 V pk-pk | 0.654 V | ss_cold | extracted core, whole circuit |
+| supply_current after calibration | at most 60 uA | 22.9 uA | tt | extracted core, whole circuit |
+| duty_cycle, 20 mismatch samples, 0.5 and 1.0 V pk-pk at XT | 45 to 55 % | 46.94 % | ff_hot, 0.5 V, sample 6 | extracted core |
+| frequency_shift, codes 8, 16 and 31, -40 to 125 C, 1.7 to 1.9 V | at most 10 ppm | 3.24 ppm | ss_cold | extracted core |
+| model_amplitude, model against transistors | at most 15 % | not yet measured | | model |
+| model_code, model against transistors | at most 1 LSB | not yet measured | | model |
+| calibrates_typical, search settles on a code | done = 1 | 1 | tt | extracted core, whole circuit |
+| calibrates, search settles on a code | done = 1 | 1 at every corner | | extracted core, whole circuit |
+| frequency_error on the scaled arm | at most 1 % | 0.190 % | ss_cold | extracted core, whole circuit |
+| loop_phase_margin, amplifier and squarer self-bias loops, -40 to 125 C | at least 60 deg | 90.9 deg | ff_hot, 125 C | extracted core |
+| startup_time to 0.5 V pk-pk at XT, code 31 | at most 50 us | 10.83 us | ss_cold | extracted core |
+| logic_bench, self-checking bench around the model | 0 failures | not yet measured | | logic |
+| logic_reset, unknown outputs after reset | 0 | not yet measured | | logic |
+| flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | not yet measured | | flow |
+| flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | not yet measured | | flow |
+| flow_violations after the stock flow | 0 | not yet measured | | flow |
+| margin_20mhz, 20 MHz crystal, code 31 (stretch) | at least 3 x rk | 6.75 x rk | ss_cold | extracted core |
+
+The locked code and amplitude at each corner are shown below. The search locked on code 10, 9 and 12 at tt, ss_cold and ff_hot, and each margin at the locked code stays above 2 x rk.
+
+![Locked code and amplitude at each corner](figures/lock_corners.png)
+
+The duty cycle of clk_out over 20 mismatch samples at each corner is shown below, with XT driven by a sine of 0.5 and 1.0 V peak to peak through the pin network. A small XT amplitude gives the lower duty cycle.
+
+![Duty cycle with mismatch](figures/duty_mismatch.png)
+
+## 6. Calibration sequence
+
+Reset sets code 31, at which the crystal starts. A wait passes when the synchronised comparator output above is high on each of its last four clock cycles. The start-up window is four waits and ends at the first wait that passes. If none passes, fail is asserted.
+
+The search then clears one bit at a time from the MSB down. A bit stays cleared only if the wait that follows passes, and a failed trial restores the bit and waits once more before the next trial. After the LSB a check wait runs at the result. If it fails, the code is raised by one and checked again, and fail is asserted if code 31 fails. Otherwise done is asserted and the code is held.
+
+The calibration at tt is shown below (XT envelope as peak to peak per period, and the code and done against time). On the scaled arm every search of the run took the same number of waits and asserted done at 289.1 us. The calibration time on the real crystal comes from the model, which is not yet built, so it is not yet measured.
+
+![Calibration at tt](figures/calibration_tt.png)
+
+The margin against the DAC code is shown below, on the real crystal (.ac) at each corner's own temperature (solid) and as the lowest of -40, 27 and 125 C (dashed). It comes from `make curves` on commit d15d041, whose circuit, layout and testbenches are those of e0943a4, on the extracted core. The dotted lines mark 2 and 5 x rk. Every code from 6 up holds 2 x rk at every corner and temperature, the lowest being 2.23 x rk (ff_hot, 125 C).
+
+![Margin against code](figures/margin_code.png)
+
+## 7. Scaled arm
+
+The real crystal's envelope settles with a time constant 2 Lk / rk of 4.0 ms, so a whole-circuit transient of the search on it would have to cover seconds of oscillation at 12 MHz. The whole-circuit transients therefore use a scaled motional arm, and every margin is taken by .ac on the real crystal. The scaled arm keeps rk and C0, because the locked amplitude depends on rk and the loading on C0, not on Lk. Its values are given in the table below.
+
+| Element | Real crystal | Scaled arm |
+|---|---|---|
+| Lk | 24 mH | 31.8 uH |
+| Ck | 7.368 fF | 9.62 pF |
+| rk | 12 ohm | 12 ohm |
+| C0 | 4 pF | 4 pF |
+| Q at 12 MHz | 150,400 | 200 |
+| Envelope time constant 2 Lk / rk | 4.0 ms | 5.3 us |
+
+Ck of the scaled arm is set so that the loop reactance cancels at 12.000 MHz at tt. The oscillation on the scaled arm stays within 0.19 % of 12 MHz at every corner.
+
+## 8. Layout
+
+The five analog blocks are drawn in Magic from the kit's device generators, and the comparator is a schematic. The area and extracted wiring capacitance of each drawn block in the run of section 5 are listed in the table below.
+
+| Block | Area | Wiring |
+|---|---|---|
+| diaxtal_amplifier | 523 um2 | 99 fF |
+| diaxtal_pseudo_resistor | 296 um2 | 35 fF |
+| diaxtal_dac | 2,860 um2 | 442 fF |
+| diaxtal_detector | 6,189 um2 | 342 fF |
+| diaxtal_squarer | 4,655 um2 | 241 fF |
+| Total of the drawn blocks | 14,523 um2 | |
+| diaxtal_comparator | not drawn | |
+
+The drawn blocks are shown side by side below (`make figures`, from the GDS of `make layout`).
+
+![Drawn core](figures/drawn_core.png)
+
+## 9. Phase noise (estimate)
+
+ngspice has no periodic noise analysis, so the phase noise below is an estimate from .noise and is labelled as such. It was made by `signoff sim` of the testbench `benches/phase_noise.sp` with the post script `tools/phase_noise.py`, at tt on the extracted core (comparator and kit cells from their schematics) at code 10 and 0.68 V peak to peak. It was run on commit d15d041, whose circuit, layout and testbench conditions are those of e0943a4. The motional arm is replaced by a test current, as in the margin testbench. The noise is the open-circuit noise density across the arm's terminals at the oscillation frequency, and the res_high_po resistors were first shown to produce 4kT/R noise in .noise (`benches/resistor_noise.sp`, power ratio 1.000 at all three corners).
+
+The amplifier's noise is lumped into one source e_n in series with the motional arm, made of the pin noise and the thermal noise of rk. In oscillation the real parts of the loop cancel, so at an offset df the arm carries e_n / (2 Lk w_m), with w_m = 2 pi df. Half of that noise is phase noise, so
+
+    L(df) = e_n^2 / (4 Lk^2 w_m^2 Im^2) + S_xt / Vpk^2
+
+where Im is the peak motional current at the locked amplitude, found from the small-signal transfer from motional current to XT at the oscillation frequency. The first term equals Leeson's (2 F k T / P_m) (f0 / (2 Q df))^2, with P_m = Im^2 rk / 2 the power in rk and F = e_n^2 / (4 k T rk). The second is the flat part, the open-arm noise density at XT (S_xt) against the XT amplitude Vpk. The estimate assumes that the amplifier's noise at its operating point holds in oscillation (stationary noise), and it leaves out flicker noise up-converted near the carrier and the noise of the squarer and the output buffer. Close to the carrier it is therefore optimistic. The flat part takes the arm as open, which holds where the arm's reactance 2 Lk w_m is large against the pin network (from about 10 kHz). At 1 kHz the flat part is 16 dB below the first term, so the error there is small. The results at tt are the datasheet's figures. The same estimate at the other corners, each at the code and amplitude on which it locked (section 5), is listed beside them in the table below.
+
+| Quantity | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Code, XT amplitude | 10, 0.68 V | 9, 0.654 V | 12, 0.703 V |
+| Oscillation frequency, real crystal | 11.972 MHz | 11.972 MHz | 11.972 MHz |
+| Margin at the code | 4.57 x rk | 4.86 x rk | 4.33 x rk |
+| Noise across the arm's terminals | 1.51 nV/sqrt(Hz) | 1.33 nV/sqrt(Hz) | 1.75 nV/sqrt(Hz) |
+| Series noise with rk's own | 1.57 nV/sqrt(Hz) | 1.39 nV/sqrt(Hz) | 1.82 nV/sqrt(Hz) |
+| Peak motional current | 667 uA | 642 uA | 689 uA |
+| Crystal drive level | 2.67 uW | 2.48 uW | 2.85 uW |
+| Phase noise at 1 kHz (estimate) | -162.0 dBc/Hz | -162.8 dBc/Hz | -161.1 dBc/Hz |
+| Phase noise at 10 kHz (estimate) | -177.2 dBc/Hz | -178.0 dBc/Hz | -176.2 dBc/Hz |
+| Phase noise at 100 kHz (estimate) | -178.8 dBc/Hz | -179.7 dBc/Hz | -177.8 dBc/Hz |
+| Flat part (estimate) | -178.8 dBc/Hz | -179.7 dBc/Hz | -177.8 dBc/Hz |
+
+## 10. Open items
+
+What is not met or not yet built stands in `signoff/pending`, and is listed in the table below with its reason.
+
+| Item | Reason |
+|---|---|
+| model_amplitude, model_code | The real-number model of envelope and locked amplitude against code is not built, so the calibration bench prints no comparison |
+| Calibration time on the real crystal | Comes from the model, which is not built |
+| logic_bench, logic_reset | No logic bench around the model as a sign-off bench yet. The calibrator's own Icarus testbench runs in `make test` |
+| flow_setup_slack, flow_hold_slack, flow_violations | The stock OpenROAD flow of the calibrator is not run as a sign-off bench yet |
+| xtb_valley (project row) | Missed, -0.054 V at ss_cold against at least 0.05 V. Out of reach after three attempts, because XTB bottoms at code 31, where the drive is about three times what the crystal needs |
+| Threshold at the passive crossings | Outside CI, the trip follows the resistor corner (0.544 V with low resistors at ss_cold, 0.870 V with high resistors at ff_hot), so the threshold row misses there. The calibration still locked at 0.581 and 0.854 V |
+| Planted faults of the model and the logic | Not written |
