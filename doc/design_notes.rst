@@ -623,8 +623,8 @@ The model's Rn against amplitude is read on the whole macro with pins, C0
 and the real DAC, a 12 MHz sine current in place of the motional arm
 (``tools/diaxtal/model.py``). The figures below come from its block decks,
 run by hand at tt, ss_cold and ff_hot with the headers and extracted cells
-of the clean-clone run of e0943a4, and are compared with the settled XT
-amplitude that the whole circuit held at each code in that run.
+of the clean-clone run of e0943a4, and are compared with the lock of the
+whole circuit in that run.
 
 A current ramp from zero gave an Rn that depended on the ramp's rate and
 direction. At code 10 and tt, Rn fell through rk at 0.57 V peak to peak on a
@@ -634,9 +634,10 @@ Rn kept rising for 40 us (code 11 at 0.671 V: 6.6 to 12.0 ohm). The bias of
 XT keeps the history of the amplitude for 15 to 20 us, and a ramp that
 starts at the operating point drags the mean of XT down from 0.58 V.
 
-Three schedules were tried, as listed in the table below. The third is
-kept, because its amplitude is within 5 % at every corner, its curves are
-monotonic over the lock range, and it costs 3.5 CPU-minutes a corner.
+Five schedules were tried, as listed in the table below (model's locked
+code and amplitude). The fifth is kept. It meets both model rows at every
+corner and costs 4.5 CPU-minutes a corner (trip record 91 s, Rn record
+178 s).
 
 .. list-table::
    :header-rows: 1
@@ -650,27 +651,43 @@ monotonic over the lock range, and it costs 3.5 CPU-minutes a corner.
      - 9, 0.654
      - 12, 0.703
    * - 1. mean of a rising and a falling 15 us ramp, codes 10, 31, 5
-     - Rn = rk at 0.63 V at code 10, 7 % low
+     - Rn = rk at 0.63 V at code 10
      - not run
      - not run
-   * - 2. falling 20 us ramps from 1.25 V, codes 23, 15, 11, 7
+   * - 2. falling 20 us ramps from 1.25 V, codes 23, 15, 11, 7, 2 ns step
      - 10, 0.717
      - 12, 0.873
      - 10, 0.682
-   * - 3. falling 35 us ramps from 0.95 to 0.45 V, codes 13 and 9
+   * - 3. falling 35 us ramps from 0.95 to 0.45 V, codes 13 and 9, 2 ns
      - 12, 0.696
      - 10, 0.686
      - 16, 0.700
+   * - 4. as 3 with 1 ns, longer holds at the top, trips as seen on ramps
+     - 12, 0.728
+     - 10, 0.713
+     - 17, 0.740
+   * - 5. as 4 with 30 us ramps to 0.50 V, trips from two slopes
+     - 10, 0.678
+     - 10, 0.716
+     - 12, 0.674
 
-The curves of schedule 2 dip below rk between 0.5 and 0.66 V at the lower
-codes. The model's amplitude then collapses after a failed trial and the
-search climbs, which gave code 12 at ss_cold. With schedule 3 the locked
-amplitude of the model is within 5 % of the transistors' at every corner,
-so row ``model_amplitude`` is met, but the model locks 2 codes high at tt
-and 4 at ff_hot, because the current-driven macro settles near 0.58 V at
-code 9 and 0.72 V at code 13 at tt, where the oscillator held 0.626 V at
-code 9 and 0.72 V at code 11. The cause of this offset of about two codes
-was not found. Row ``model_code`` stays pending with these three attempts.
+Three causes were found on the way:
+
+1. The curves of schedule 2 dip below rk between 0.5 and 0.66 V at the
+   lower codes, so the model's amplitude collapsed after a failed trial and
+   the search climbed to code 12 at ss_cold.
+2. A 2 ns step read Rn up to 1 ohm low near rk. At code 9 and tt, Rn fell
+   through rk at 0.567 V with 2 ns, 0.635 V with 1 ns and 0.638 V with
+   0.5 ns, so 1 ns is used.
+3. Trips read on 22 mV/us ramps (0.727 V rising, 0.640 V falling at tt) are
+   late by the detector's lag, and a raised code then could not bring
+   ``above`` back, which locked the model high. Correcting them by a lag
+   from a step of the amplitude narrowed the hysteresis to 12 mV, because
+   the held valley follows a falling step at its slew rate, not as one
+   pole. The trips are now read at 30 and 10 mV/us and extended linearly to
+   a slope of zero: 0.691 and 0.670 V at tt, 0.664 and 0.648 V at ss_cold,
+   0.696 and 0.671 V at ff_hot. These fall where the whole circuit's own
+   decisions put them at every corner.
 
 42. Squarer kept in the Rn record
 =================================
@@ -679,8 +696,7 @@ A lighter record without the squarer and comparator, with 0.5 pF for the
 squarer's input, ran six times faster, but its XT mean sat 0.06 V higher at
 the same amplitude (0.456 against 0.394 V at 0.62 V peak to peak, code 10,
 tt), so the whole macro is kept. A 4 ns step made the XT mean wander by
-0.15 V, and 2 ns was kept. Against a 1 ns run of the same ramp, Rn agreed
-within 5 %.
+0.15 V.
 
 43. DAC probe sharing the reference
 ===================================
@@ -720,7 +736,19 @@ Its drain and gate contacts move with the shorter device, because the
 generator keeps the source edge of the device where it was.
 
 With the patched DAC extracted, the model's own block decks at tt (run by
-hand, schedule 3 of note 41) read 9.66 uA at code 8 against 8.0 uA, and the
-model locked code 10 at 0.710 V in place of code 12 at 0.696 V. The fault
+hand, schedule 5 of note 41) read 9.66 uA at code 8 against 8.0 uA, and the
+model locked code 8 at 0.682 V in place of code 10 at 0.678 V. The fault
 thus moves the model's lock by two codes, while ``model_code`` compares the
 model with transistors that carry the same fault.
+
+47. Flow raced under a parallel make
+====================================
+
+In the clean-clone run of commit 620b8fe the flow bench failed at once:
+the stock flow's make asked for its floorplan SDC before the step that
+writes it. ``make signoff`` runs the configurations with ``make -j``, whose
+job server reached the flow's own make through MAKEFLAGS and ran its
+targets side by side. ``flow/run_flow.sh`` now clears MAKEFLAGS and runs
+the flow's make serially, and the flow's tools keep their threads through
+NUM_CORES. Under ``make -j6`` the flow then finished in 168 s with the
+figures of a plain run.

@@ -386,7 +386,7 @@ table below.
      - The faults check of ``signoff/diaxtal_dac.toml`` in the clean-clone
        run named in the README. Outside CI, the patched DAC read 1.64 LSB of
        DNL at tt, and the model's own block runs on it moved the model's
-       lock at tt from code 12 to code 10 (design notes, note 46).
+       lock at tt from code 10 to code 8 (design notes, note 46).
    * - W4
      - A voltage sine on XT fixes its DC level and loses the self-bias, so
        the model's Rn against amplitude would be off.
@@ -397,9 +397,9 @@ table below.
        XT keeps the amplitude's history for 15 to 20 us (design notes, note
        41).
      - Rows ``model_amplitude`` and ``model_code`` at every corner in the
-       calibration bench of the clean-clone run named in the README. The
-       amplitude was within 5 % at every corner in the block runs of note
-       41, and the code was 1 to 4 LSB high, so ``model_code`` is pending.
+       calibration bench of the clean-clone run named in the README. Five
+       schedules were tried before both rows were met (design notes, note
+       41).
    * - W5
      - The added mismatch runs and block configurations add CPU time.
      - medium
@@ -459,3 +459,92 @@ the plan and a list of the changes. The cases are listed in the table below.
        at code 31 meets both margin 5 at ss, 1.7 V, 125 C and an unclipped
        swing at ff_hot.
      - Row ``xtb_valley``, pending: -0.0548 V at ss_cold to -0.0442 V at ff_hot; -0.042 V was the best of the three attempts.
+
+8. Cases from the reading of the model
+======================================
+
+The model, its block runs and its comparison with the transistors were read
+by one reviewer with only the specification, the plan and the model's own
+files, before its figures were used. The reading was of the model with
+schedule 3 of note 41 in the design notes, and hand calculation only. The
+cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - M1
+     - The reviewed copy ran no trip record, yet read its DAC table and
+       trips, and a reused folder kept an old compiled model.
+     - high
+     - The trip record runs beside the Rn record in every calibration run,
+       and the model is compiled again for each run.
+     - The calibration bench at every corner, clean-clone run named in the
+       README.
+   * - M2
+     - A failed model run ended the bench before the transistors' figures
+       were printed, so every calibration row failed with it.
+     - high
+     - The transistors' figures are printed first, and a failed model run
+       still makes the bench exit non-zero.
+     - Read in ``tools/calibration.py``. No failing model run was made.
+   * - M3
+     - No point of the Rn record is read with the bias of XT settled, and
+       the two curves start from unequal histories, which tilts the
+       interpolation in current.
+     - high
+     - Longer holds at the top before each ramp, and the ramp's end raised
+       to 0.50 V. The bias is still not settled on the ramps. The model
+       matches the whole circuit within one code at every corner, and the
+       remaining offset is left in the figures.
+     - Rows ``model_amplitude`` and ``model_code``. A settled reading of Rn
+       on the whole circuit's own locked window, proposed by the reviewer,
+       was not made.
+   * - M4
+     - A 2 ns step may read Rn low by a few per cent, up to 0.7 LSB.
+     - medium
+     - 1 ns step, within 0.2 ohm of 0.5 ns at tt.
+     - Design notes, note 41.
+   * - M5
+     - Codes above 13 and code 31 are extended from the curves at codes 9
+       and 13, and above 0.95 V the slope rests on two windows.
+     - medium
+     - Not fixed. The locks at the three corners lie between codes 9 and
+       13. Code 31 takes part only in the start-up window, which it passes
+       by a wide margin.
+     - Calibration bench at every corner.
+   * - M6
+     - A falling step of amplitude is slew-limited in the valley hold, so a
+       lag solved from it as one pole moves the trips the wrong way.
+     - medium
+     - The trips are read at two slopes and extended to zero. The step
+       gives only the model's lag.
+     - Design notes, note 41, cause 3.
+   * - M7
+     - Below the record's lowest amplitude Rn is held at about 18 ohm,
+       where the small-signal value is near 63 ohm, so the real crystal's
+       start-up at code 31 is slow.
+     - low
+     - Not fixed. The start-up passes the first 31 ms wait at every corner,
+       so the calibration time is not changed by it.
+     - Figure ``calibration_time_ms`` of the calibration bench.
+   * - M8
+     - The amplitude row cannot see a code error, because a lock one code
+       off still sits near the threshold.
+     - low
+     - The code row holds the code, and the model's code is printed beside
+       the transistors'.
+     - Figures ``model_code`` and ``code`` of the calibration bench.
+
+The logic bench around the model found one more case in the calibrator:
+at ``wait_log2`` of 2 or less, two of the four samples that decide a wait
+were taken before the code change, so a raised check code always failed
+once and the lock came one code high. Short waits are now stretched to
+eight cycles (design notes, note 45), and cases ``wait_shortest`` and
+``check_raise_fast`` of the logic bench hold the sequence.
+

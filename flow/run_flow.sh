@@ -41,8 +41,12 @@ python3 -c "import yaml" 2>/dev/null || fail "python3 lacks the yaml module that
 # a result of an earlier run.
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
 
+# A parallel make above this script (make -j signoff) hands its job server
+# down through MAKEFLAGS, and the flow's own targets then race: its
+# floorplan SDC was asked for before it was written. The flow's make runs
+# serially, and NUM_CORES gives its tools their threads.
 start=$SECONDS
-if ! make -C "$FLOW_HOME" \
+if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -j1 -C "$FLOW_HOME" \
     DESIGN_CONFIG="$root/flow/config.mk" \
     WORK_HOME="$work" \
     NUM_CORES="${NUM_CORES:-$(nproc)}" \

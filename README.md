@@ -152,19 +152,33 @@ The benches are ngspice decks in `benches/`, with the bench conditions that they
 
 The scaled arm keeps rk (12 ohm) and C0 (4 pF) of the real crystal, with Lk 31.8 uH (Q 200 at 12 MHz) and Ck 9.62 pF, so its envelope settles in microseconds. The real crystal is Lk 24 mH, Ck 7.368 fF, rk 12 ohm and C0 4 pF. Each pin has a 1.5 pF pad, a 1 nH and 0.1 ohm lead, 1.0 pF of pin and trace, and a 15 pF board capacitor with 0.2 ohm. The reference is 1 uA sunk from iref with 100 Mohm and 1 pF. The clock is 1 MHz with 5 ns edges through a sky130_fd_sc_hd__buf_1. The output is loaded by one sky130_fd_sc_hd__clkbuf_4 input and 50 fF.
 
+The real-number model `rtl/diaxtal_model.sv` follows the crystal's envelope A (XT peak to peak) as dA/dt = A (Rn(I, A) - rk) / (2 Lk), where Rn is the negative resistance that the amplifier presents to the motional arm at DAC current I. The comparator output rises when the lagged amplitude passes the rising trip and falls below the falling trip. The model takes its parameters from block runs that the calibration bench makes at its own corner, beside the transistor transient, as listed in the table below. No parameter is typed in.
+
+| Parameter | Block run (`tools/diaxtal/model.py`) |
+|---|---|
+| DAC current at each code | .op of the DAC into the self-biased amplifier through a probe |
+| Rn against amplitude at codes 13 and 9 | whole macro with pins, C0 and the real DAC, a 12 MHz sine current between the board pins in place of the motional arm, read on a falling ramp from 0.95 to 0.50 V peak to peak after a hold at the top; Rn = -Re(V1/I1) of the fundamentals over windows of 12 cycles |
+| Rising and falling trips | detector and comparator with XT ramped at 30 and 10 mV/us, each edge extended to a slope of zero |
+| Detector lag | the same record, delay of `above` after a step of amplitude from 0.95 to 0.50 V |
+| Start amplitude | the crystal's thermal energy, kT in Lk |
+
+The calibrator's own RTL then runs around the model in Icarus (`benches/calibration_model.sv`), first on the scaled arm with the bench's clock and wait, to compare the locked code and amplitude with the transistors', and then on the real crystal with `wait_log2` = 10 at 32.768 kHz for the calibration time. The bias of XT keeps the amplitude's history for 15 to 20 us, so Rn depends on how the amplitude was reached, and five schedules were tried before the model matched the whole circuit (design notes, note 41).
+
+The logic bench `tools/logic_bench.py` compiles the calibrator with the model and the self-checking testbench `benches/logic/diaxtal_logic_tb.sv`, whose 14 cases are model parameter files in `tests/cases/logic/`. Each case checks the code held in every wait and the cycle at which `done` or `fail` rises. A second calibrator is driven with unknown and random inputs through reset, and every unknown output bit after reset is counted. The flow script `flow/run_flow.sh` runs the stock OpenROAD flow under `$FLOW_HOME` on the calibrator for sky130hd with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty files, a 5 % derate on cell and net delays, and a 20 ns clock, the 50 MHz limit of the calibrator's clock and 50 times the 1 MHz bench clock. `tools/flow_report.py` reads the slack, the routing and antenna violations, the cell count, area and power from the flow's final reports.
+
 ## 5. Set-up and use
 
-The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen and KLayout, Python 3 with numpy and pytest, and the sign-off tool `signoff`. `signoff` is the project's sign-off: it runs every bench at the corners of the locked limits and judges each figure, and for a drawn block it also runs DRC, LVS and extraction. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
+The project needs the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen and KLayout, the stock OpenROAD flow under `$FLOW_HOME` (with python3-yaml), Python 3 with numpy, pytest and matplotlib, and the sign-off tool `signoff`. `signoff` is the project's sign-off: it runs every bench at the corners of the locked limits and judges each figure, and for a drawn block it also runs DRC, LVS and extraction. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`.
 
 On a fresh machine two commands do all the set-up. The first runs the main job, the calibration of the whole circuit at typical (tt, 1.8 V, 27 C) on the drawn leaves where they have been extracted (by `signoff extract` or a sign-off run) and on the schematics elsewhere. It prints the calibrator's code as each trial is decided and then the locked code, amplitude, supply current and margins, and it fails if the search does not lock:
 
     make calibrate
 
-The second builds what the tests need and passes them (the measurement code's tests in pytest, the calibrator's lint and its self-checking testbench in Icarus):
+The second builds what the tests need and passes them (the tests of the measurement code and of the flow report reader in pytest, the calibrator's lint and its own testbench in Icarus, and the logic bench around the model with the tests of its reader):
 
     make test
 
-`make sim BENCH=margin CORNER=ss_cold` runs one bench at one corner, `make signoff` runs every configuration side by side and prints each verdict, `make crossings` runs the crossings of the ranges outside CI, `make figures` redraws the layout picture, and `.ci/run` does all of it from a clean clone.
+`make sim BENCH=margin CORNER=ss_cold` runs one bench at one corner, `make signoff` runs every configuration side by side and prints each verdict, `make crossings` runs the crossings of the ranges outside CI, `make flow` runs the OpenROAD flow alone, `make logic-bench` the logic bench, `make figures` redraws the layout picture, `make curves` runs the margin against code and redraws its plot, `make curve-figures CURVE_RUN=...` redraws the other plots from a sign-off run, and `.ci/run` does all of it from a clean clone.
 
 ## 6. CPU time
 
