@@ -408,7 +408,7 @@ table below.
        aims at the calibration bench, the calibration transient runs with
        ngspice's default truncation tolerance, and three benches were
        shortened (design notes, notes 35 and 37).
-     - CPU table of the README: the clean-clone run of commit e0943a4 took 34 minutes, against the 30 aimed at.
+     - CPU table of the README: the clean-clone run of commit e0943a4 took 34 minutes. With the model's block runs beside the calibration transient, the clean-clone run of commit 9411e52 took 28 minutes.
 
 7. Cases from the reading of the drawn core
 ===========================================

@@ -28,7 +28,7 @@ diaxtal is a self-calibrating 12 MHz Pierce crystal oscillator macro on SKY130 f
 
 ## 1. Results
 
-The figures below come from `.ci/run` in a clean clone of commit e0943a4 on 8 cores, which ran `signoff run` on every configuration in `signoff/` and exited 0 after 34 minutes. The main configuration `signoff/diaxtal.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and each drawn block's own configuration ended SIGNOFF PASS. In the column Source, "extracted core" means that the five drawn leaves were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics (signoff therefore prints such rows as met on the schematic). "Extracted block" means the block alone, extracted. No figure comes from the model yet. The worst value over the corners and samples is given, and the locked rows of the specification come first.
+The figures below come from `.ci/run` in a clean clone of commit 9411e52 on 8 cores, which ran `signoff run` on every configuration in `signoff/` and exited 0 after 28 minutes. The main configuration `signoff/diaxtal.toml` ended SIGNOFF OPEN, with every failed row on the pending list, and each drawn block's own configuration ended SIGNOFF PASS. In the column Source, "extracted core" means that the five drawn leaves were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics (signoff therefore prints such rows as met on the schematic). "Extracted block" means the block alone, extracted. "Model" means the real-number model against the transistors at the same corner, "logic" the calibrator around the model in Icarus, and "flow" the routed calibrator. The worst value over the corners and samples is given, and the locked rows of the specification come first.
 
 | Row | Limit | Worst figure | Where | Source | Status |
 |---|---|---|---|---|---|
@@ -38,15 +38,18 @@ The figures below come from `.ci/run` in a clean clone of commit e0943a4 on 8 co
 | supply_current after calibration (tt) | at most 60 uA | 22.9 uA | tt | extracted core, whole circuit | met |
 | duty_cycle, 20 mismatch samples | at least 45, at most 55 % | 46.938 % (46.938 to 51.817) | ff_hot vpp=0.5 sample 6 | extracted core | met |
 | frequency_shift, codes 8, 16, 31 | at most 10 ppm | 3.242 ppm (0.385 to 3.242) | ss_cold | extracted core | met |
-| model_amplitude | at most 15 % | none |  | model | pending, model not built |
-| model_code | at most 1 LSB | none |  | model | pending, model not built |
+| model_amplitude, model against transistors, scaled arm | at most 15 % | 9.47 % (0.20 to 9.47) | ss_cold | model | met |
+| model_code, model against transistors, scaled arm | at most 1 LSB | 1 LSB (0 to 1) | ss_cold | model | met |
 | calibrates_typical | at least 1 | 1 | tt | extracted core, whole circuit | met |
 | calibrates | at least 1 | 1 at every corner | | extracted core, whole circuit | met |
 | frequency_error on the scaled arm | at most 1 % | 0.190 % (0.074 to 0.190) | ss_cold | extracted core, whole circuit | met |
 | loop_phase_margin, amplifier and squarer loops | at least 60 deg | 90.9 deg (90.9 to 104.7) | ff_hot temp=125 | extracted core | met |
 | startup_time to 0.5 V peak to peak | at most 50 us | 10.83 us (10.42 to 10.83) | ss_cold | extracted core | met |
-| logic_bench, logic_reset | at most 0 | none |  | logic | pending, not built |
-| flow_setup_slack, flow_hold_slack, flow_violations | at least 0 ns | none |  | flow | pending, not built |
+| logic_bench, failed cases of the logic bench | at most 0 | 0 of 14 |  | logic | met |
+| logic_reset, unknown outputs after reset | at most 0 | 0 |  | logic | met |
+| flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 13.44 ns | slow | flow | met |
+| flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 0.158 ns | fast | flow | met |
+| flow_violations, routing and antenna | at most 0 | 0 |  | flow | met |
 | margin_20mhz (stretch) | at least 3 x rk | 6.747 x rk | ss_cold | extracted core | met (stretch) |
 | duty_cycle_spread, 3 sigma of 20 samples (project) | at least 45, at most 55 % | 45.802 % (45.802 to 52.54) | ss_cold vpp=0.5, 3sigma of 20 samples | extracted core | met |
 | margin_locked_drift, -40 to 125 C at the held code (project) | at least 2 x rk | 3.338 x rk (3.338 to 4.331) | ss_cold | extracted core | met |
@@ -60,16 +63,28 @@ The figures below come from `.ci/run` in a clean clone of commit e0943a4 on 8 co
 | swing_code31, settled XT at code 31 (project) | at least 0.84 V | 1.173 V (1.173 to 1.390) | ff_hot | extracted core | met |
 | xtb_valley, lowest XTB at code 31 (project) | at least 0.05 V | -0.0537 V (-0.0537 to -0.0442) | ss_cold | extracted core | missed, pending |
 | dac_full_scale, code 31 into the amplifier (project) | at least 30 LSB | 30.22 LSB (30.22 to 30.95) | ss_cold | extracted core | met |
+| resistor_noise, res_high_po noise in .noise over 4kT/R (project) | 0.9 to 1.1 | 1.000 at every corner | | schematic resistor | met |
 
-The calibration locked at every corner of that run, as listed in the table below (bench `calibration`, extracted core, whole circuit on the scaled arm, then .ac on the real crystal at the locked code). Every search took the same number of waits and raised `done` at 289.1 us.
+The calibration locked at every corner of that run, as listed in the table below (bench `calibration`, extracted core, whole circuit on the scaled arm, then .ac on the real crystal at the locked code, and the model at the same corner). Every search took the same number of waits and raised `done` at 289.1 us, and the model took the same number of waits.
 
-| Corner | Code | XT | Supply current | Margin at the code | Lowest margin, -40 to 125 C |
-|---|---|---|---|---|---|
-| tt | 10 | 0.678 V | 22.9 uA | 4.57 | 3.66 |
-| ss_cold | 9 | 0.654 V | 21.1 uA | 4.86 | 3.34 |
-| ff_hot | 12 | 0.703 V | 27.7 uA | 4.33 | 4.33 |
+| Corner | Code | XT | Supply current | Margin at the code | Lowest margin, -40 to 125 C | Model's code | Model's XT | Model's trips, rising and falling |
+|---|---|---|---|---|---|---|---|---|
+| tt | 10 | 0.678 V | 22.9 uA | 4.57 | 3.66 | 10 | 0.677 V | 0.691, 0.670 V |
+| ss_cold | 9 | 0.654 V | 21.1 uA | 4.86 | 3.34 | 10 | 0.716 V | 0.664, 0.649 V |
+| ff_hot | 12 | 0.703 V | 27.7 uA | 4.33 | 4.33 | 12 | 0.675 V | 0.696, 0.670 V |
 
-Both planted faults were caught in the same run: the amplifier's narrow NMOS (layout and schematic alike) by row margin_max at 4.08, and the DAC unit left without its drain contact by LVS. The later commits change only documents and the reasons in `signoff/pending`.
+With the real crystal (Lk 24 mH, `wait_log2` = 10 at 32.768 kHz) the model locked on the same code as on the scaled arm at each corner, and calibrated in 281 ms at every corner (figure `calibration_time_ms`, model).
+
+Four planted faults were caught in the same run, as listed in the table below. Each is a patch of a copy, and its first lines say that it is a deliberate test bug.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `amplifier_narrow_nmos` | the amplifier's NMOS narrowed, in the layout script and the schematic | row margin_max, 4.08 x rk (ss_cold, 125 C) |
+| `dac_unit_open` | one unit of the code-16 group drawn without its drain contact | LVS of the DAC configuration |
+| `dac_unit_short` | one unit of the code-8 group drawn at L 1, in the layout script and the schematic | row dac_dnl of the DAC configuration, 1.35 to 1.85 LSB |
+| `calibrator_short_wait` | the wait timer one bit short | row logic_bench, 14 of 14 cases failed |
+
+The DAC fault that moves a figure of the model was also run through the model's own block runs outside CI, at tt: the model's lock moved from code 10 to code 8 (design notes, note 46). It is not aimed at the calibration bench, which would rerun at every corner.
 
 ## 2. Blocks
 
@@ -124,7 +139,7 @@ Each block has a configuration of kind analog, `signoff/diaxtal_BLOCK.toml`, wit
 | detector | valley minus replica at equal DC inputs | within 10.5 mV | 4.25 mV (ss_cold) | half of the 3 % of the threshold given to follower matching |
 | squarer | input level of the stage's crossing less the replica trip | within 15 mV | -8.96 mV (ff_hot) | the trip-error share of the 45 to 55 % duty budget |
 
-Each of these configurations ended SIGNOFF PASS in the run named in section 1, with no DRC violation and an LVS match. The planted layout fault of the DAC (one unit of the code-16 group left without its drain contact) was caught by LVS in the same run.
+Each of these configurations ended SIGNOFF PASS in the run named in section 1, with no DRC violation and an LVS match. The two planted faults of the DAC were caught in the same run (section 1).
 
 ## 4. Benches
 
@@ -182,29 +197,31 @@ The second builds what the tests need and passes them (the tests of the measurem
 
 ## 6. CPU time
 
-Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` of each configuration that `.ci/run` made in the clean clone named in section 1, from the run folder's first file to its last. All six configurations run at once on 8 cores, and the five block configurations run at a lower priority (`nice`), so a run of the main configuration is close to its CPU time on a busy core, while a block run also counts the time it waited for a core. The whole of `.ci/run` took 34 minutes of wall time.
+Each ngspice run uses one thread. The times below are the wall time of each run in the `signoff run` of each configuration that `.ci/run` made in the clean clone named in section 1, from the run folder's first file to its last. All six configurations run at once on 8 cores, and the five block configurations run at a lower priority (`nice`), so a run of the main configuration is close to its CPU time on a busy core, while a block run also counts the time it waited for a core. The whole of `.ci/run` took 28 minutes of wall time (1,656 s).
 
 | Configuration | Bench | Runs | Each | Total |
 |---|---|---|---|---|
-| diaxtal | calibration | 3 | 1,351 to 1,579 s | 73 min |
-| diaxtal | duty | 123 | 23 to 79 s | 88 min |
-| diaxtal | trip | 60 | 33 to 83 s | 63 min |
-| diaxtal | startup | 3 | 314 to 340 s | 16 min |
-| diaxtal | sensing | 3 | 124 to 151 s | 6.8 min |
-| diaxtal | squarer_startup | 3 | 99 to 107 s | 5.1 min |
-| diaxtal | common_mode | 3 | 46 to 57 s | 2.6 min |
-| diaxtal | tracking | 3 | 41 to 51 s | 2.3 min |
-| diaxtal | pulling | 3 | 23 to 25 s | 1.2 min |
-| diaxtal | margin, stability | 18 | 2 to 4 s | 1.0 min |
-| diaxtal | dac, margin20 | 4 | 2 s | 0.1 min |
-| diaxtal_amplifier | amplifier_gm | 180 | 1 to 16 s | 20 min |
-| diaxtal_dac | dac_dnl | 60 | 9 to 30 s | 19 min |
-| diaxtal_squarer | trip | 60 | 7 to 23 s | 14 min |
-| diaxtal_detector | detector_offset | 60 | 2 to 15 s | 7.8 min |
-| diaxtal_pseudo_resistor | pseudo_resistor | 60 | 1 to 13 s | 6.1 min |
+| diaxtal | calibration, with the model's block runs beside the transient | 3 | 1,224 to 1,303 s | 64 min |
+| diaxtal | duty | 123 | 23 to 62 s | 75 min |
+| diaxtal | trip | 60 | 30 to 71 s | 41 min |
+| diaxtal | startup | 3 | 190 to 313 s | 13 min |
+| diaxtal | sensing | 3 | 102 to 121 s | 5.7 min |
+| diaxtal | flow | 1 | 248 s | 4.1 min |
+| diaxtal | squarer_startup | 3 | 51 to 70 s | 3.1 min |
+| diaxtal | common_mode | 3 | 36 to 37 s | 1.8 min |
+| diaxtal | tracking | 3 | 22 to 25 s | 1.2 min |
+| diaxtal | pulling | 3 | 18 to 23 s | 1.0 min |
+| diaxtal | margin, stability | 18 | 2 to 3 s | 0.8 min |
+| diaxtal | logic | 1 | 20 s | 0.3 min |
+| diaxtal | dac, margin20, resistor_noise | 7 | 0 to 2 s | 0.1 min |
+| diaxtal_amplifier | amplifier_gm | 180 | 0 to 13 s | 15 min |
+| diaxtal_dac | dac_dnl | 60 | 11 to 29 s | 15 min |
+| diaxtal_squarer | trip | 60 | 7 to 21 s | 11 min |
+| diaxtal_detector | detector_offset | 60 | 2 to 14 s | 6.0 min |
+| diaxtal_pseudo_resistor | pseudo_resistor | 60 | 1 to 26 s | 4.7 min |
 
-The calibration transient is the longest run and sets the wall time. It now runs with ngspice's default truncation tolerance, which the calibrator's XSPICE devices had cut to a seventh, and takes half the time with the same search and lock (design notes, note 35). The squarer trip and DAC linearity benches were shortened to a tenth of their time and the duty bench by 15 % (note 37). The duty and trip benches of the main configuration, with their 180 mismatch runs, still take about as much CPU as the three calibrations, so CI stays near 34 minutes rather than the 30 aimed at.
+The calibration transient is the longest run and sets the wall time. The model's block runs at the same corner, 4.5 CPU-minutes, run in a thread beside it, so they add no wall time (design notes, note 41). The faults rerun their rows in copies: the amplifier fault the margin bench, the logic fault the logic bench, and the DAC faults the DAC configuration's LVS and DNL row.
 
 ## 7. Open items
 
-Everything that is not met or not built yet stands in `signoff/pending`, which CI prints. Of this work, two items are open: the lowest XTB at code 31, which analysis and three attempts show out of reach with this amplifier (design notes, note 16), and the threshold at the crossings with low or high resistors, 0.544 and 0.870 V (design review, section 5). The comparator's hysteresis grew to 7 % with its new decision path, so the lock can sit up to that far below the rising trip (note 40). The model, the logic bench, the flow and the datasheet are not built yet. The design notes are in `doc/design_notes.rst`, and the review of the plan with the run that covers each case is in `doc/design_review.rst`.
+Everything that is not met stands in `signoff/pending`, which CI prints. Two items are open: the lowest XTB at code 31, which analysis and three attempts show out of reach with this amplifier (design notes, note 16), and the threshold at the crossings with low or high resistors, 0.544 and 0.870 V (design review, section 5). The comparator's hysteresis grew to 7 % with its new decision path, so the lock can sit up to that far below the rising trip (note 40). The model's Rn is read while the bias of XT still carries the amplitude's history, so its amplitude at ss_cold is 9.5 % high and its code one high (note 41, design review case M3). The datasheet is `doc/datasheet.md`, the design notes are in `doc/design_notes.rst`, and the review of the plan with the run that covers each case is in `doc/design_review.rst`.

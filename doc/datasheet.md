@@ -1,5 +1,5 @@
 <!-- ----------------------------------------------------------------------------
-datasheet.md    diaxtal datasheet, first draft
+datasheet.md    diaxtal datasheet
 ----------------------------------------------------------------------------- -->
 
 # diaxtal datasheet
@@ -81,7 +81,7 @@ The corners at which every row of section 5 is judged are listed in the table be
 
 ## 5. Characteristics
 
-All figures in this section come from the clean-clone CI run of commit e0943a4 (`.ci/run`, `signoff run signoff/diaxtal.toml`), which ended SIGNOFF OPEN with every failed row on the pending list. In the column Source, "extracted core" means that the five drawn blocks were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics. The sign-off tool therefore reports these rows as met on the schematic. The worst value over the corners, temperatures and mismatch samples is given. Rows marked "not yet measured" have no figure yet and stand in the pending list (section 10).
+All figures in this section come from the clean-clone CI run of commit 9411e52 (`.ci/run`, `signoff run signoff/diaxtal.toml`), which ended SIGNOFF OPEN with every failed row on the pending list. In the column Source, "extracted core" means that the five drawn blocks were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics. The sign-off tool therefore reports these rows as met on the schematic. "Model" rows compare the real-number model with the transistors at the same corner, "logic" rows come from the calibrator around the model in Icarus, and "flow" rows from the routed calibrator. The worst value over the corners, temperatures and mismatch samples is given.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -91,18 +91,18 @@ All figures in this section come from the clean-clone CI run of commit e0943a4 (
 | supply_current after calibration | at most 60 uA | 22.9 uA | tt | extracted core, whole circuit |
 | duty_cycle, 20 mismatch samples, 0.5 and 1.0 V pk-pk at XT | 45 to 55 % | 46.94 % | ff_hot, 0.5 V, sample 6 | extracted core |
 | frequency_shift, codes 8, 16 and 31, -40 to 125 C, 1.7 to 1.9 V | at most 10 ppm | 3.24 ppm | ss_cold | extracted core |
-| model_amplitude, model against transistors | at most 15 % | not yet measured | | model |
-| model_code, model against transistors | at most 1 LSB | not yet measured | | model |
+| model_amplitude, model against transistors | at most 15 % | 9.47 % | ss_cold | model |
+| model_code, model against transistors | at most 1 LSB | 1 LSB | ss_cold | model |
 | calibrates_typical, search settles on a code | done = 1 | 1 | tt | extracted core, whole circuit |
 | calibrates, search settles on a code | done = 1 | 1 at every corner | | extracted core, whole circuit |
 | frequency_error on the scaled arm | at most 1 % | 0.190 % | ss_cold | extracted core, whole circuit |
 | loop_phase_margin, amplifier and squarer self-bias loops, -40 to 125 C | at least 60 deg | 90.9 deg | ff_hot, 125 C | extracted core |
 | startup_time to 0.5 V pk-pk at XT, code 31 | at most 50 us | 10.83 us | ss_cold | extracted core |
-| logic_bench, self-checking bench around the model | 0 failures | not yet measured | | logic |
-| logic_reset, unknown outputs after reset | 0 | not yet measured | | logic |
-| flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | not yet measured | | flow |
-| flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | not yet measured | | flow |
-| flow_violations after the stock flow | 0 | not yet measured | | flow |
+| logic_bench, self-checking bench around the model | 0 failures | 0 of 14 cases | | logic |
+| logic_reset, unknown outputs after reset | 0 | 0 | | logic |
+| flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 13.44 ns | slow | flow |
+| flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 0.158 ns | fast | flow |
+| flow_violations after the stock flow | 0 | 0 | | flow |
 | margin_20mhz, 20 MHz crystal, code 31 (stretch) | at least 3 x rk | 6.75 x rk | ss_cold | extracted core |
 
 The locked code and amplitude at each corner are shown below. The search locked on code 10, 9 and 12 at tt, ss_cold and ff_hot, and each margin at the locked code stays above 2 x rk.
@@ -119,11 +119,13 @@ Reset sets code 31, at which the crystal starts. A wait passes when the synchron
 
 The search then clears one bit at a time from the MSB down. A bit stays cleared only if the wait that follows passes, and a failed trial restores the bit and waits once more before the next trial. After the LSB a check wait runs at the result. If it fails, the code is raised by one and checked again, and fail is asserted if code 31 fails. Otherwise done is asserted and the code is held.
 
-The calibration at tt is shown below (XT envelope as peak to peak per period, and the code and done against time). On the scaled arm every search of the run took the same number of waits and asserted done at 289.1 us. The calibration time on the real crystal comes from the model, which is not yet built, so it is not yet measured.
+The calibration at tt is shown below (XT envelope as peak to peak per period, and the code and done against time). On the scaled arm every search of the run took the same number of waits and asserted done at 289.1 us.
+
+The calibration time on the real crystal comes from the model (section 8), which runs the calibrator's RTL with the real crystal (Lk 24 mH, rk 12 ohm) and `wait_log2` = 10 at 32.768 kHz, 31.25 ms a wait. At every corner the search took nine waits, a start-up wait, five trials, the recovery waits of the failed ones and the check, and asserted done 281 ms after the reset was released (figure `calibration_time_ms` of the run above, model). A search can take at most 16 waits, 0.5 s.
 
 ![Calibration at tt](figures/calibration_tt.png)
 
-The margin against the DAC code is shown below, on the real crystal (.ac) at each corner's own temperature (solid) and as the lowest of -40, 27 and 125 C (dashed). It comes from `make curves` on commit d15d041, whose circuit, layout and testbenches are those of e0943a4, on the extracted core. The dotted lines mark 2 and 5 x rk. Every code from 6 up holds 2 x rk at every corner and temperature, the lowest being 2.23 x rk (ff_hot, 125 C).
+The margin against the DAC code is shown below, on the real crystal (.ac) at each corner's own temperature (solid) and as the lowest of -40, 27 and 125 C (dashed). It comes from `make curves` in a work tree at commit d15d041, before the target was committed, on the extracted core. Its circuit, layout and margin testbench are those of 9411e52. The dotted lines mark 2 and 5 x rk. Every code from 6 up holds 2 x rk at every corner and temperature, the lowest being 2.23 x rk (ff_hot, 125 C).
 
 ![Margin against code](figures/margin_code.png)
 
@@ -142,7 +144,35 @@ The real crystal's envelope settles with a time constant 2 Lk / rk of 4.0 ms, so
 
 Ck of the scaled arm is set so that the loop reactance cancels at 12.000 MHz at tt. The oscillation on the scaled arm stays within 0.19 % of 12 MHz at every corner.
 
-## 8. Layout
+## 8. Model
+
+The real-number model `rtl/diaxtal_model.sv` follows the crystal's envelope A, the XT peak to peak, as dA/dt = A (Rn(I, A) - rk) / (2 Lk). Rn is the negative resistance that the amplifier presents to the motional arm at DAC current I. The comparator output rises when the amplitude seen through the detector's lag passes the rising trip and falls below the falling trip. Every parameter comes from block runs at the same corner inside the calibration bench: the DAC current at each code into the amplifier, Rn against amplitude at codes 9 and 13 with a sine current in place of the motional arm, the trips read at two ramp slopes and extended to zero, and the detector's lag from a step. The model is compared with the transistors on the scaled arm, at each corner of the run of section 5, as listed in the table below.
+
+| Corner | Transistors, code and XT | Model, code and XT | Amplitude error | Code error | Calibration time, real crystal (model) |
+|---|---|---|---|---|---|
+| tt | 10, 0.678 V | 10, 0.677 V | 0.20 % | 0 | 281 ms |
+| ss_cold | 9, 0.654 V | 10, 0.716 V | 9.47 % | 1 | 281 ms |
+| ff_hot | 12, 0.703 V | 12, 0.675 V | 3.96 % | 0 | 281 ms |
+
+The bias of XT keeps the history of the amplitude for 15 to 20 us, so Rn depends on how an amplitude was reached. Rn is therefore read on slow falling ramps after a hold at a larger amplitude, as in the search, and the bias is still not settled on them. This is the likely cause of the model's higher amplitude at ss_cold.
+
+## 9. Calibration logic
+
+The calibrator is synthesisable SystemVerilog (`rtl/diaxtal_calibrator.sv`). Its logic bench runs it around the model in 14 self-checking cases (locks at low, middle and high codes, a crystal that never starts, a reset in mid-search, the shortest and the longest wait, and the cases of the design review), each checking the code held in every wait, and a reset test with unknown and random inputs. Waits shorter than eight cycles are stretched to eight, so `wait_log2` below 3 acts as 3. The calibrator was taken through the stock OpenROAD flow for sky130hd at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with a 5 % derate and a 20 ns clock, the 50 MHz limit of its clock input and 50 times the 1 MHz bench clock. The routed calibrator in the run of section 5 is described in the table below.
+
+| Quantity | Value |
+|---|---|
+| Standard cells, without fill and taps | 232 |
+| Cell area | 2,515 um2 |
+| Core area | 5,238 um2 |
+| Worst setup slack, slow corner | 13.44 ns |
+| Worst hold slack, fast corner | 0.158 ns |
+| Routing and antenna violations | 0 |
+| Power at a 50 MHz clock, default switching activity, slow and fast corners | 156 and 225 uW |
+
+The power is the flow's estimate at the 20 ns constraint clock. The calibrator runs at 32.768 kHz in the product, about 1,500 times slower, where its switching power is smaller by the same factor. Its power at that clock was not estimated.
+
+## 10. Layout
 
 The five analog blocks are drawn in Magic from the kit's device generators, and the comparator is a schematic. The area and extracted wiring capacitance of each drawn block in the run of section 5 are listed in the table below.
 
@@ -160,9 +190,9 @@ The drawn blocks are shown side by side below (`make figures`, from the GDS of `
 
 ![Drawn core](figures/drawn_core.png)
 
-## 9. Phase noise (estimate)
+## 11. Phase noise (estimate)
 
-ngspice has no periodic noise analysis, so the phase noise below is an estimate from .noise and is labelled as such. It was made by `signoff sim` of the testbench `benches/phase_noise.sp` with the post script `tools/phase_noise.py`, at tt on the extracted core (comparator and kit cells from their schematics) at code 10 and 0.68 V peak to peak. It was run on commit d15d041, whose circuit, layout and testbench conditions are those of e0943a4. The motional arm is replaced by a test current, as in the margin testbench. The noise is the open-circuit noise density across the arm's terminals at the oscillation frequency, and the res_high_po resistors were first shown to produce 4kT/R noise in .noise (`benches/resistor_noise.sp`, power ratio 1.000 at all three corners).
+ngspice has no periodic noise analysis, so the phase noise below is an estimate from .noise and is labelled as such. It was made by `signoff sim` of the testbench `benches/phase_noise.sp` with the post script `tools/phase_noise.py`, at tt on the extracted core (comparator and kit cells from their schematics) at code 10 and 0.68 V peak to peak. It was run in a work tree at commit d15d041 with this testbench, before it was committed. Its circuit, layout and testbench conditions are those of 9411e52. The motional arm is replaced by a test current, as in the margin testbench. The noise is the open-circuit noise density across the arm's terminals at the oscillation frequency, and the res_high_po resistors were first shown to produce 4kT/R noise in .noise (`benches/resistor_noise.sp`, power ratio 1.000 at all three corners, also row `resistor_noise` of the run of section 5).
 
 The amplifier's noise is lumped into one source e_n in series with the motional arm, made of the pin noise and the thermal noise of rk. In oscillation the real parts of the loop cancel, so at an offset df the arm carries e_n / (2 Lk w_m), with w_m = 2 pi df. Half of that noise is phase noise, so
 
@@ -184,16 +214,11 @@ where Im is the peak motional current at the locked amplitude, found from the sm
 | Phase noise at 100 kHz (estimate) | -178.8 dBc/Hz | -179.7 dBc/Hz | -177.8 dBc/Hz |
 | Flat part (estimate) | -178.8 dBc/Hz | -179.7 dBc/Hz | -177.8 dBc/Hz |
 
-## 10. Open items
+## 12. Open items
 
-What is not met or not yet built stands in `signoff/pending`, and is listed in the table below with its reason.
+What is not met stands in `signoff/pending`, and is listed in the table below with its reason.
 
 | Item | Reason |
 |---|---|
-| model_amplitude, model_code | The real-number model of envelope and locked amplitude against code is not built, so the calibration bench prints no comparison |
-| Calibration time on the real crystal | Comes from the model, which is not built |
-| logic_bench, logic_reset | No logic bench around the model as a sign-off bench yet. The calibrator's own Icarus testbench runs in `make test` |
-| flow_setup_slack, flow_hold_slack, flow_violations | The stock OpenROAD flow of the calibrator is not run as a sign-off bench yet |
 | xtb_valley (project row) | Missed, -0.054 V at ss_cold against at least 0.05 V. Out of reach after three attempts, because XTB bottoms at code 31, where the drive is about three times what the crystal needs |
 | Threshold at the passive crossings | Outside CI, the trip follows the resistor corner (0.544 V with low resistors at ss_cold, 0.870 V with high resistors at ff_hot), so the threshold row misses there. The calibration still locked at 0.581 and 0.854 V |
-| Planted faults of the model and the logic | Not written |
