@@ -21,7 +21,8 @@ BOLTZMANN = 1.380649e-23
 # ----------------------------------------------------------------------------
 
 # Rn is read at these codes and interpolated in DAC current between them.
-# They bracket the locks at codes 8 to 14 at the three corners.
+# They bracket the locks at codes 9 to 12 at the three corners, and outside
+# them Rn is extended along the two curves.
 CURVE_CODES = (13, 9)
 
 # Sine current in place of the motional arm, peak amperes: XT near 0.95 V
@@ -88,6 +89,8 @@ def bit_sources(changes):
 # 30 mV/us, the same pair at 10 mV/us, then a step down for the lag. An edge
 # seen on a ramp is late by the ramp's slope times the detector's lag, so
 # each trip is extended linearly from the two slopes to a slope of zero.
+# The 2 ns step reads a trip about 1 % high against 1 ns (design notes, note
+# 37). It is kept, so that the block runs stay under 5 CPU-minutes a corner.
 TRIP_POINTS = ((0.0, 0.50), (5e-6, 0.50), (20e-6, 0.95), (35e-6, 0.50), (40e-6, 0.50), (85e-6, 0.95),
                (130e-6, 0.50), (130.05e-6, 0.95), (136e-6, 0.95), (136.05e-6, 0.50), (142e-6, 0.50))
 TRIP_RAMPS = {"rise_fast": (5e-6, 20e-6), "fall_fast": (20e-6, 35e-6), "rise_slow": (40e-6, 85e-6),
@@ -209,7 +212,7 @@ def fundamentals(t, drive, across, xt, start, stop, cycles=WINDOW_CYCLES):
     """Rn = -Re(V1/I1) and the mean XT peak to peak over windows of whole cycles.
 
     The integrals run over the whole record and are read at the window
-    edges, so a window that does not start on a time point is still exact.
+    edges, so a window need not start or end on a time point.
     """
     period = 1.0 / F_DRIVE
     count = int(math.floor((stop - start) / (cycles * period) + 1e-9))
