@@ -9,6 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from tools import phase_noise  # noqa: E402
 from tools.diaxtal import crystal, sensing_post, squarer_measure, waveform  # noqa: E402
 
 
@@ -114,6 +115,13 @@ def supply():
     return float(value)
 
 
+def temperature():
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        raise waveform.MeasureError("SIGNOFF_TEMP is not set")
+    return float(value)
+
+
 BENCHES = {
     "dac": dac,
     "margin": lambda folder: margin(folder, "real"),
@@ -127,6 +135,7 @@ BENCHES = {
     "trip": lambda folder: sensing_post.trip(),
     "tracking": lambda folder: sensing_post.step(),
     "common_mode": lambda folder: sensing_post.common(),
+    "phase_noise": lambda folder: phase_noise.run_figures(folder, temperature()),
 }
 
 

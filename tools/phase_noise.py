@@ -114,6 +114,16 @@ def read_parameters(path):
         raise MeasureError(f"{path}: {error}") from error
 
 
+def run_figures(folder, temp):
+    """Figures of the estimate from the phase_noise bench's run folder."""
+    folder = Path(folder)
+    parameters = read_parameters(folder / "parameters.dat")
+    return estimate(waveform.read_table(folder / "loop.dat"),
+                    waveform.read_table(folder / "noise_pins.dat"),
+                    waveform.read_table(folder / "noise_xt.dat"),
+                    parameters["vpp"], crystal.arm("real"), temp)
+
+
 def main(argv):
     parser = argparse.ArgumentParser(description="phase-noise estimate from the phase_noise bench")
     parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
@@ -125,11 +135,7 @@ def main(argv):
         temp = args.temp if args.temp is not None else float(os.environ.get("SIGNOFF_TEMP", "nan"))
         if not math.isfinite(temp):
             raise MeasureError("no temperature: give --temp or set SIGNOFF_TEMP")
-        parameters = read_parameters(folder / "parameters.dat")
-        figures = estimate(waveform.read_table(folder / "loop.dat"),
-                           waveform.read_table(folder / "noise_pins.dat"),
-                           waveform.read_table(folder / "noise_xt.dat"),
-                           parameters["vpp"], crystal.arm("real"), temp)
+        figures = run_figures(folder, temp)
     except (MeasureError, KeyError, ValueError) as error:
         print(f"phase_noise: {error}", file=sys.stderr)
         return 1
