@@ -13,6 +13,10 @@ Squarer duty cycle from a 12 MHz sine at XT
 * edges.
 .option trtol=1
 
+* temperature witness and supply, checked in the post-processing
+.include benches/conditions/witness.spice
+Xwit witness_high witness_low diaxtal_witness
+
 * ----------------------------------------------------------------------------
 * Conditions
 * ----------------------------------------------------------------------------
@@ -55,7 +59,7 @@ Cw_sq  sq     0      10f
 Xload  clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire  clk    0      50f
 
-.save v(xt) v(clk) v(xsq.in) v(trip) v(pbias) v(nbias) i(vsq)
+.save v(xt) v(clk) v(xsq.in) v(trip) v(pbias) v(nbias) i(vsq) v(vdd) v(witness_high) v(witness_low)
 
 .control
 set wr_singlescale
@@ -65,6 +69,9 @@ let in    = v(xsq.in)
 let trip  = v(trip)
 let idd   = i(vsq)
 wrdata duty.dat v(xt) v(clk) in trip v(pbias) v(nbias) idd
+let witness_dv = v(witness_high)[length(time) - 1] - v(witness_low)[length(time) - 1]
+let vsupply = v(vdd)[length(time) - 1]
+wrdata witness.op witness_dv vsupply
 .endc
 
 .end

@@ -8,6 +8,10 @@ Squarer clock start from a supply ramp
 .option num_threads=1
 .option trtol=1
 
+* temperature witness and supply, checked in the post-processing
+.include benches/conditions/witness.spice
+Xwit witness_high witness_low diaxtal_witness
+
 * ----------------------------------------------------------------------------
 * Conditions
 * ----------------------------------------------------------------------------
@@ -47,6 +51,12 @@ tran 1n 25u 0 uic
 let in   = v(xsq.in)
 let trip = v(trip)
 wrdata startup.dat v(clk) in trip v(vdd)
+let vsupply_end = v(vdd)[length(time) - 1]
+set supply_end = "$&vsupply_end"
+op
+let witness_dv = v(witness_high) - v(witness_low)
+let vsupply = $supply_end
+wrdata witness.op witness_dv vsupply
 .endc
 
 .end

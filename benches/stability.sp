@@ -9,6 +9,10 @@ stability: loop gain of the self-bias loops at code 31
 .include benches/conditions/code_fixed.spice
 .option num_threads=1
 
+* temperature witness and supply, checked in the post-processing
+.include benches/conditions/witness.spice
+Xwit witness_high witness_low diaxtal_witness
+
 * supply and reference
 Vdd vdd 0 {vdd}
 Xref iref diaxtal_reference
@@ -62,6 +66,9 @@ Cswire sclk 0 50f
 set wr_singlescale
 set wr_vecnames
 op
+let witness_dv = v(witness_high) - v(witness_low)
+let vsupply = v(vdd)
+wrdata witness.op witness_dv vsupply
 alter vsinj ac = 0
 ac dec 40 10 1e9
 let tr = real(-v(xt) / v(xt_gate))

@@ -11,6 +11,10 @@ startup: power-up at code 31 on the scaled arm
 .option num_threads=1
 .param code=31
 
+* temperature witness and supply, checked in the post-processing
+.include benches/conditions/witness.spice
+Xwit witness_high witness_low diaxtal_witness
+
 * supply ramp and reference
 Vdd vdd 0 PWL(0 0 1u {vdd})
 Xref iref diaxtal_reference_ramp
@@ -35,5 +39,11 @@ let idd = -i(vdd)
 let idac = v(xcore.idac)
 let vsupply = v(vdd)
 wrdata startup.dat v(xt) v(xtb) v(clk_out) idac idd vsupply
+let vsupply_end = v(vdd)[length(time) - 1]
+set supply_end = "$&vsupply_end"
+op
+let witness_dv = v(witness_high) - v(witness_low)
+let vsupply = $supply_end
+wrdata witness.op witness_dv vsupply
 .endc
 .end

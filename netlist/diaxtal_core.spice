@@ -18,6 +18,23 @@ Xsq   xt sq trip trip pbias nbias vdd vss diaxtal_squarer
 * input and 50 fF.
 Xbuf  sq vss vss vdd vdd clk_out sky130_fd_sc_hd__clkbuf_1
 
+* ----------------------------------------------------------------------------
+* Wire estimates between the leaves
+* ----------------------------------------------------------------------------
+
+* About 0.1 fF/um for a 1 um met2 route over the substrate, with the lengths
+* of a floorplan that keeps the amplifier, pseudo-resistor, detector input and
+* squarer coupling beside the pins and the DAC beside the amplifier. The bias
+* lines reach every block. These go when the core is drawn and extracted.
+Cw_xt      xt      vss 20f
+Cw_xtb     xtb     vss 15f
+Cw_idac    idac    vss 10f
+Cw_pbias   pbias   vss 25f
+Cw_nbias   nbias   vss 25f
+Cw_valley  valley  vss 5f
+Cw_replica replica vss 5f
+Cw_above   above   vss 10f
+
 * route from the squarer to the buffer, about 70 um of met1 and met2
-Cw_sq sq vss 10f
+Cw_sq      sq      vss 10f
 .ends

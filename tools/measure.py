@@ -13,6 +13,44 @@ from tools import phase_noise  # noqa: E402
 from tools.diaxtal import crystal, sensing_post, squarer_measure, waveform  # noqa: E402
 
 
+# ----------------------------------------------------------------------------
+# Corner witness
+# ----------------------------------------------------------------------------
+
+# Difference of the witness pair (benches/conditions/witness.spice) at -40,
+# 27 and 125 C on the tt models. ss and ff lie within 0.3 mV of it.
+WITNESS_CURVE = ((-40.0, 0.15653), (27.0, 0.19340), (125.0, 0.25210))
+WITNESS_TOLERANCE_C = 15.0
+SUPPLY_TOLERANCE_V = 2e-3
+
+
+def witness_temperature(difference):
+    """Temperature that the witness pair's difference stands for, extended linearly."""
+    cold, middle, hot = WITNESS_CURVE
+    (t0, v0), (t1, v1) = (cold, middle) if difference <= middle[1] else (middle, hot)
+    return t0 + (difference - v0) * (t1 - t0) / (v1 - v0)
+
+
+def conditions(folder, celsius, vdd):
+    """Temperature read by the witness, after checking it and the supply against the run's own."""
+    point = waveform.read_table(Path(folder) / "witness.op", min_rows=1)
+    supply_seen = waveform.column(point, "vsupply")[-1]
+    if abs(supply_seen - vdd) > SUPPLY_TOLERANCE_V:
+        raise waveform.MeasureError(f"supply is {supply_seen:.4g} V, not the corner's {vdd:.4g} V")
+    seen = witness_temperature(waveform.column(point, "witness_dv")[-1])
+    if abs(seen - celsius) > WITNESS_TOLERANCE_C:
+        raise waveform.MeasureError(f"the witness reads {seen:.0f} C, not the corner's {celsius:.0f} C")
+    return seen
+
+
+def checked(figures_of):
+    """A bench's figures, after its witness and supply are checked."""
+    def run(folder):
+        seen = conditions(folder, temperature(), supply())
+        return list(figures_of(folder)) + [("witness_temp_c", seen)]
+    return run
+
+
 def margin(folder, name):
     table = waveform.read_table(folder / "margin.dat")
     f = waveform.column(table, "frequency")
@@ -124,13 +162,14 @@ def temperature():
 
 BENCHES = {
     "dac": dac,
-    "margin": lambda folder: margin(folder, "real"),
+    "margin": checked(lambda folder: margin(folder, "real")),
     "margin20": lambda folder: margin(folder, "20mhz"),
     "pulling": pulling,
-    "stability": stability,
-    "startup": startup,
-    "duty": lambda folder: squarer_measure.duty_figures(folder / "duty.dat", supply()).items(),
-    "squarer_startup": lambda folder: squarer_measure.startup_figures(folder / "startup.dat", supply()).items(),
+    "stability": checked(stability),
+    "startup": checked(startup),
+    "duty": checked(lambda folder: squarer_measure.duty_figures(folder / "duty.dat", supply()).items()),
+    "squarer_startup": checked(lambda folder: squarer_measure.startup_figures(folder / "startup.dat",
+                                                                              supply()).items()),
     "sensing": lambda folder: sensing_post.sweep(),
     "trip": lambda folder: sensing_post.trip(),
     "tracking": lambda folder: sensing_post.step(),
