@@ -39,7 +39,9 @@ check-kit:
 sim: deps check-kit cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --out $(BUILD)/sim/$(BENCH)_$(CORNER)
 
+# The drawn leaves are extracted first, so a fresh clone calibrates on them.
 calibrate: deps check-kit cosim layout
+	signoff extract $(CONFIG)
 	$(PYTHON) tools/calibration.py --typical $(BUILD)/calibrate
 
 # The crossings of the ranges run outside CI, each block's shortest bench at

@@ -42,7 +42,7 @@ Cw_sq  sq     0      10f
 Xload  clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire  clk    0      50f
 
-.save v(clk) v(xsq.in) v(trip) v(vdd)
+.save v(clk) v(xsq.in) v(trip) v(vdd) v(witness_high) v(witness_low)
 
 .control
 set wr_singlescale

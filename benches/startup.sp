@@ -30,7 +30,7 @@ Xpin1 xt board_xt diaxtal_pin
 Xpin2 xtb board_xtb diaxtal_pin
 Xq board_xt board_xtb diaxtal_crystal_scaled
 
-.save v(xt) v(xtb) v(clk_out) v(xcore.idac) v(vdd) i(vdd)
+.save v(xt) v(xtb) v(clk_out) v(xcore.idac) v(vdd) i(vdd) v(witness_high) v(witness_low)
 .control
 set wr_singlescale
 set wr_vecnames

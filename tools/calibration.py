@@ -12,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from tools import phase_noise  # noqa: E402
 from tools.diaxtal import crystal, model, waveform  # noqa: E402
 
 F_NOMINAL = 12.0e6
@@ -60,11 +61,15 @@ Crst rst_n 0 10f
 
 * low-frequency clock and calibration logic
 Xclk clk vdd 0 diaxtal_clock
-Xcal clk rst_n above code4 code3 code2 code1 code0 done fail vdd 0 diaxtal_calibrator_cosim_inst
+Xcal clk rst_n above_in code4 code3 code2 code1 code0 done fail vdd 0 diaxtal_calibrator_cosim_inst
 + wait_log2={WAIT_LOG2} library="{library}"
 
 * macro, with its output load on a supply of its own
 Xcore xt xtb iref code4 code3 code2 code1 code0 above clk_out vdd 0 diaxtal_core
+
+* the calibrator's input cell on above, and the route to it
+Xabove above 0 0 vdd vdd above_in sky130_fd_sc_hd__buf_1
+Cw_above above 0 20f
 Xload clk_out 0 0 vload vload clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire clk_out 0 50f
 
@@ -137,6 +142,27 @@ end
 """
 
 
+# ngspice can end a transient early and still exit 0, so its log is read
+FAILURE_MARKS = ("failed!", "simulation(s) aborted", "timestep too small")
+
+
+def failure_lines(output):
+    """Lines of an ngspice log that void its run."""
+    return [line for line in output.splitlines()
+            if line.strip().lower().startswith("error") or any(mark in line.lower() for mark in FAILURE_MARKS)]
+
+
+def noise_figures(header, netlist, folder, code, vpp, celsius):
+    """Phase-noise estimate at the locked code and amplitude, with its flicker term."""
+    noise = folder / "phase_noise"
+    noise.mkdir(exist_ok=True)
+    (noise / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    (noise / "parameters.dat").write_text(f"code vpp\n{code} {vpp:.6g}\n")
+    deck_includes = includes(header, netlist, "benches/conditions/margin_fixture.spice")
+    run_ngspice(noise, "noise", phase_noise.deck(deck_includes, code, crystal.arm("real")["C0"]))
+    return phase_noise.run_figures(noise, celsius)
+
+
 def run_ngspice(folder, name, text):
     """Run one deck in batch mode, echoing the calibrator's progress lines."""
     deck = folder / f"{name}.sp"
@@ -153,7 +179,7 @@ def run_ngspice(folder, name, text):
                 print(line.rstrip(), file=sys.stderr, flush=True)
         returncode = process.wait()
     output = log.read_text()
-    bad = [line for line in output.splitlines() if line.lower().startswith("error") or "failed!" in line]
+    bad = failure_lines(output)
     if returncode != 0 or bad:
         raise waveform.MeasureError(f"{name}: ngspice exit {returncode}: {'; '.join(bad[:3])}")
 
@@ -315,6 +341,7 @@ def calibrate(header, netlist, folder, supply, celsius):
             run_ngspice(folder, "locked_ac", ac_deck(header, netlist, code))
             figures.append(("margin_locked", margin_figure(waveform.read_table(folder / "margin.dat"))))
             figures.append(("margin_drift", drift_figure(folder)))
+            figures += noise_figures(header, netlist, folder, code, dict(figures)["vpp"], celsius)
         try:
             parameters, model_error = blocks.result(), None
         except waveform.MeasureError as error:

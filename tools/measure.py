@@ -9,7 +9,6 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from tools import phase_noise  # noqa: E402
 from tools.diaxtal import crystal, sensing_post, squarer_measure, waveform  # noqa: E402
 
 
@@ -174,7 +173,6 @@ BENCHES = {
     "trip": lambda folder: sensing_post.trip(),
     "tracking": lambda folder: sensing_post.step(),
     "common_mode": lambda folder: sensing_post.common(),
-    "phase_noise": lambda folder: phase_noise.run_figures(folder, temperature()),
 }
 
 

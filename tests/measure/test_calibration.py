@@ -143,3 +143,24 @@ def test_drift_garbled_record_fails(tmp_path):
     (tmp_path / "margin_27.dat").write_text("frequency zr zi\n1 2 x\n3 4 5\n")
     with pytest.raises(waveform.MeasureError):
         calibration.drift_figure(tmp_path)
+
+
+# ----------------------------------------------------------------------------
+# ngspice log
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector idd",
+    "  error on line 12",
+    "doAnalyses: TRAN:  Timestep too small; time = 1.2e-05, timestep = 1e-19: trouble with node xt",
+    "tran simulation(s) aborted",
+    "Transient solution failed!",
+])
+def test_log_failures_found(line):
+    log = f"Circuit: calibration\nDoing analysis at TEMP = 27\n{line}\nNo. of Data Rows : 1234\n"
+    assert calibration.failure_lines(log) == [line]
+
+
+def test_clean_log_passes():
+    log = "Circuit: calibration\nNote: Simulation executed from .control section\nNo. of Data Rows : 1234\n"
+    assert calibration.failure_lines(log) == []

@@ -17,22 +17,36 @@ TRANSFER = 500.0
 # Run folder
 # ----------------------------------------------------------------------------
 
-def write_run(folder, vpp=0.8, pins=2e-9, xt=0.5e-9, code=10):
+def write_run(folder, vpp=0.8, pins=2e-9, xt=0.5e-9, code=10, dac_low=1e-18, xt_low=1e-18, step_hz=20.0,
+              step_a=10e-6, step_v=0.02):
     # The loop reactance falls through zero at F_LOOP, the arm sees -5 rk
-    # there, and 1 A of motional current gives 500 ohm at XT.
+    # there, and 1 A of motional current gives 500 ohm at XT. One code up
+    # moves the loop by step_hz for step_a more DAC current and step_v more
+    # XT bias. The low-frequency densities are flat.
     arm = crystal.arm("real")
     f = np.linspace(11.96e6, 11.99e6, 801)
-    reactance = waveform.motional_reactance(F_LOOP, arm["Lk"], arm["Ck"])
     write_table(folder / "loop.dat", {
         "frequency": f,
         "zr": np.full_like(f, -5 * arm["Rk"]),
-        "zi": np.full_like(f, -reactance),
+        "zi": np.full_like(f, -waveform.motional_reactance(F_LOOP, arm["Lk"], arm["Ck"])),
         "xtr": np.full_like(f, 0.6 * TRANSFER),
         "xti": np.full_like(f, -0.8 * TRANSFER),
     })
+    write_table(folder / "loop_up.dat", {
+        "frequency": f,
+        "zr": np.full_like(f, -6 * arm["Rk"]),
+        "zi": np.full_like(f, -waveform.motional_reactance(F_LOOP + step_hz, arm["Lk"], arm["Ck"])),
+    })
+    write_table(folder / "bias_lock.op", {"vxt": 0.45, "vidac": 1.2})
+    write_table(folder / "bias_up.op", {"vxt": 0.45 + step_v, "vidac": 1.21})
+    write_table(folder / "dac_lock.op", {"idac": 10e-6})
+    write_table(folder / "dac_up.op", {"idac": 10e-6 + step_a})
     g = np.linspace(11.96e6, 11.99e6, 31)
     write_table(folder / "noise_pins.dat", {"frequency": g, "onoise_spectrum": np.full_like(g, pins)})
     write_table(folder / "noise_xt.dat", {"frequency": g, "onoise_spectrum": np.full_like(g, xt)})
+    low = np.logspace(1, 6, 51)
+    write_table(folder / "noise_dac_low.dat", {"frequency": low, "onoise_spectrum": np.full_like(low, dac_low)})
+    write_table(folder / "noise_xt_low.dat", {"frequency": low, "onoise_spectrum": np.full_like(low, xt_low)})
     (folder / "parameters.dat").write_text(f"code vpp\n{code} {vpp}\n")
 
 
@@ -94,10 +108,68 @@ def test_double_pin_noise(tmp_path, capsys):
 
 
 # ----------------------------------------------------------------------------
+# Flicker term
+# ----------------------------------------------------------------------------
+
+def test_flicker_known(tmp_path, capsys):
+    # df/dI = 20 Hz / 10 uA = 2 Hz/uA and 10 pA/rtHz give 2e-5 Hz/rtHz of
+    # frequency noise, (2e-5)^2 / (2 df^2): -157.0 dBc/Hz at 1 kHz and
+    # 20 dB a decade below it. df/dV = 1 kHz/V on 1 pV/rtHz adds nothing.
+    write_run(tmp_path, dac_low=1e-11, xt_low=1e-12)
+    status, figures = run(tmp_path, capsys)
+    assert status == 0
+    assert figures["df_di_hz_per_ua"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["df_dv_hz_per_mv"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["dac_noise_1khz_pa"] == pytest.approx(10.0, rel=1e-6)
+    assert figures["flicker_1khz_dbc"] == pytest.approx(-156.99, abs=0.01)
+    assert figures["flicker_10khz_dbc"] == pytest.approx(-176.99, abs=0.01)
+    assert figures["flicker_100khz_dbc"] == pytest.approx(-196.99, abs=0.01)
+    assert figures["pn_1khz_dbc"] > -157.0
+
+
+def test_flicker_from_xt_bias(tmp_path, capsys):
+    # 1 kHz/V on 20 nV/rtHz is the same 2e-5 Hz/rtHz by the other path
+    write_run(tmp_path, dac_low=1e-18, xt_low=2e-8)
+    _, figures = run(tmp_path, capsys)
+    assert figures["xt_bias_noise_1khz_nv"] == pytest.approx(20.0, rel=1e-6)
+    assert figures["flicker_1khz_dbc"] == pytest.approx(-156.99, abs=0.01)
+
+
+def test_flicker_paths_add(tmp_path, capsys):
+    write_run(tmp_path, dac_low=1e-11, xt_low=2e-8)
+    _, figures = run(tmp_path, capsys)
+    assert figures["flicker_1khz_dbc"] == pytest.approx(-156.99 + 3.01, abs=0.01)
+
+
+def test_flicker_twice_the_slope(tmp_path, capsys):
+    write_run(tmp_path, dac_low=1e-11, xt_low=1e-18, step_hz=40.0)
+    _, figures = run(tmp_path, capsys)
+    assert figures["df_di_hz_per_ua"] == pytest.approx(4.0, rel=1e-3)
+    assert figures["flicker_1khz_dbc"] == pytest.approx(-156.99 + 6.02, abs=0.01)
+
+
+def test_flicker_falling_slope(tmp_path, capsys):
+    # a loop that falls with current has a negative slope and the same noise
+    write_run(tmp_path, dac_low=1e-11, xt_low=1e-18, step_hz=-20.0)
+    _, figures = run(tmp_path, capsys)
+    assert figures["df_di_hz_per_ua"] == pytest.approx(-2.0, rel=1e-3)
+    assert figures["flicker_1khz_dbc"] == pytest.approx(-156.99, abs=0.01)
+
+
+def test_next_code_with_less_current(tmp_path, capsys):
+    write_run(tmp_path, step_a=-10e-6)
+    status, figures = run(tmp_path, capsys)
+    assert status != 0
+    assert figures == {}
+
+
+# ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
 
-@pytest.mark.parametrize("name", ["loop.dat", "noise_pins.dat", "noise_xt.dat", "parameters.dat"])
+@pytest.mark.parametrize("name", ["loop.dat", "noise_pins.dat", "noise_xt.dat", "parameters.dat", "loop_up.dat",
+                                  "bias_lock.op", "bias_up.op", "dac_lock.op", "dac_up.op", "noise_dac_low.dat",
+                                  "noise_xt_low.dat"])
 def test_missing_file(tmp_path, capsys, name):
     write_run(tmp_path)
     (tmp_path / name).unlink()
