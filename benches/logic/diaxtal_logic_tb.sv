@@ -12,7 +12,7 @@ module diaxtal_logic_tb;
     localparam real PERIOD_NS    = 1000.0;
     localparam int  RESET_CYCLES = 2;
     localparam int  HOLD_WAITS   = 2;
-    localparam int  WAIT_LIMIT   = 40;
+    localparam int  WAIT_LIMIT   = 48;
     localparam int  COLD_ROUNDS  = 4;
     localparam int  COLD_RESET   = 8;
     localparam int  COLD_RUN     = 600;
@@ -282,7 +282,12 @@ module diaxtal_logic_tb;
         predict(cycles, model_above);
         rst_n = 1'b1;
         observe(cycles);
+        compare_search(target, target_fail);
+    endtask
 
+    task automatic compare_search(input int target, input bit target_fail);
+        int cycles;
+        cycles = wait_cycles(wait_log2);
         if (expected_fail != target_fail || (!target_fail && expected[$] != target))
             note($sformatf("the model predicts %s at %0d, the case was built for %s at %0d",
                            expected_fail ? "fail" : "done", expected[$],
@@ -362,6 +367,41 @@ module diaxtal_logic_tb;
         end_case("reset_mid_search");
     endtask
 
+    // The longest search, driven by the testbench on a crystal that never
+    // starts: the start-up window passes only in its fourth wait, the five
+    // trials all pass, and every check fails until code 31, 4 + 5 + 32 = 41
+    // waits in all.
+    task automatic longest_search_case();
+        int cycles;
+        begin_case("no_start", 5);
+        cycles = wait_cycles(wait_log2);
+        expected.delete();
+        repeat (4) expected.push_back(31);
+        for (int bit_index = 4; bit_index >= 0; bit_index--) expected.push_back((1 << bit_index) - 1);
+        for (int c = 0; c < 32; c++) expected.push_back(c);
+        length        = cycles;
+        expected_fail = 1'b0;
+        expected_end  = expected.size();
+        fork
+            begin
+                repeat (3 * cycles) @(negedge clk);
+                pulse = 1'b1;
+                repeat (6 * cycles) @(negedge clk);
+                repeat (34 * cycles) begin
+                    pulse = (code == 5'd31);
+                    @(negedge clk);
+                end
+                pulse = 1'b0;
+            end
+            begin
+                rst_n = 1'b1;
+                observe(cycles);
+            end
+        join
+        compare_search(31, 1'b0);
+        end_case("longest_search");
+    endtask
+
     // One LSB more threshold than r3_code_8 must move the lock by one code.
     task automatic one_code_apart_case();
         begin_case("r11_code_9", 5);
@@ -388,6 +428,7 @@ module diaxtal_logic_tb;
         search_case("check_raise",      5,  14, 1'b0);
 
         search_case("check_raise_fast", 0,  14, 1'b0);
+        longest_search_case();
     endtask
 
     // ------------------------------------------------------------------------
