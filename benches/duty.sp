@@ -23,11 +23,11 @@ Xwit witness_high witness_low diaxtal_witness
 
 .param vpp      = 0.5
 .param fxt      = 12e6
-* The deck starts from its operating point, so the onset of the sine moves
-* the input mean by a few millivolts. It decays with the coupling time
-* constant (2.5 Mohm and 1.0 pF, 3.3 us at ss_cold), and 8 us leaves under
-* 0.3 mV at either amplitude when the window opens.
-.param tsettle  = 8u
+* The deck starts from its operating point. A sine that starts at its mean
+* moves the input mean by A / (w tau) through the coupling (2.5 Mohm and
+* 1.0 pF, 3.3 us at ss_cold), which takes 8 us to decay. A cosine start has
+* no such step, so only the pin network and the first edges need to settle.
+.param tsettle  = 2u
 .param twindow  = 3u
 .param tstop    = {tsettle + twindow}
 .csparam tsettle = {tsettle}
@@ -43,7 +43,8 @@ Xdac   iref 0 vdd 0 vdd 0 idac pbias nbias vdd 0 diaxtal_dac
 Ridac  idac   0      130k
 
 * sine through its source resistance and the pin network
-Vsrc   src    0      SIN(0.45 {vpp/2} {fxt})
+* The operating point is taken at the mean, and the cosine starts at its peak.
+Bsrc   src    0      V = 0.45 + (time > 0 ? {vpp}/2*cos(2*pi*{fxt}*time) : 0)
 Rsrc   src    board  100
 Xpin   xt     board  diaxtal_pin
 * amplifier gate load on XT
@@ -69,8 +70,9 @@ let in    = v(xsq.in)
 let trip  = v(trip)
 let idd   = i(vsq)
 wrdata duty.dat v(xt) v(clk) in trip v(pbias) v(nbias) idd
-let witness_dv = v(witness_high)[length(time) - 1] - v(witness_low)[length(time) - 1]
-let vsupply = v(vdd)[length(time) - 1]
+op
+let witness_dv = v(witness_high) - v(witness_low)
+let vsupply = v(vdd)
 wrdata witness.op witness_dv vsupply
 .endc
 

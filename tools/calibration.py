@@ -78,7 +78,7 @@ Xpin1 xt board_xt diaxtal_pin
 Xpin2 xtb board_xtb diaxtal_pin
 Xq board_xt board_xtb diaxtal_crystal_scaled
 
-.save v(xt) v(above) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd)
+.save v(xt) v(above) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) v(vdd) i(vdd) v(clk_out)
 .control
 set wr_singlescale
 set wr_vecnames
@@ -98,7 +98,7 @@ stop when time > $&t_end
 resume
 let idd = -i(vdd)
 let vsupply = v(vdd)
-wrdata calibration.dat v(xt) v(above) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) idd vsupply
+wrdata calibration.dat v(xt) v(above) v(done) v(fail) v(code4) v(code3) v(code2) v(code1) v(code0) idd vsupply v(clk_out)
 .endc
 .end
 """
@@ -217,6 +217,9 @@ def transient_figures(table):
     # peaks, so the current is averaged over time and not over samples.
     supply_current = waveform.mean_over_periods(t_xt, idd, 1.0 / F_NOMINAL)
     f_xt = waveform.frequency(t_xt, xt, float(xt.mean()))
+
+    # duty cycle of the oscillating core, against the sine of the duty bench
+    t_clock, clock = waveform.window(t, waveform.column(table, "v(clk_out)"), start, stop)
     return [
         ("done", float(fail[-1] < high)),
         ("code", float(code)),
@@ -224,6 +227,8 @@ def transient_figures(table):
         ("idd_ua", 1e6 * supply_current),
         ("freq_error_pct", 100.0 * abs(f_xt - F_NOMINAL) / F_NOMINAL),
         ("t_done_us", 1e6 * t_done),
+        ("duty_core_pct", waveform.duty_cycle_pct(t_clock, clock, supply / 2)),
+        ("xt_h2_pct", waveform.harmonic_pct(t_xt, xt, f_xt, 2)),
     ]
 
 

@@ -10,11 +10,13 @@ from tools.diaxtal import crystal, waveform
 
 
 def record(code=11, vpp=0.7, idd=40e-6, frequency=12.06e6, done_at=300e-6, end=None, fail=False,
-           supply=1.8, step=1e-9, times=None):
+           supply=1.8, step=1e-9, times=None, duty=0.48, second=0.015):
     end = done_at + 34e-6 if end is None else end
     t = np.arange(0, end, step) if times is None else times
     table = {"time": t, "vsupply": np.full_like(t, supply), "idd": np.full_like(t, idd)}
-    table["v(xt)"] = 0.4 + vpp / 2 * np.sin(2 * np.pi * frequency * t)
+    phase = 2 * np.pi * frequency * t
+    table["v(xt)"] = 0.4 + vpp / 2 * (np.sin(phase) + second * np.cos(2 * phase))
+    table["v(clk_out)"] = np.where((frequency * t) % 1.0 < duty, supply, 0.0)
     table["v(done)"] = np.where(t > done_at, supply, 0.0)
     table["v(fail)"] = np.full_like(t, supply if fail else 0.0)
     for bit, name in enumerate(calibration.CODE_BITS):
@@ -35,6 +37,22 @@ def test_known_record():
     assert result["idd_ua"] == pytest.approx(40.0)
     assert result["freq_error_pct"] == pytest.approx(0.5, abs=0.01)
     assert result["t_done_us"] == pytest.approx(300.0, abs=0.01)
+    assert result["duty_core_pct"] == pytest.approx(48.0, abs=0.05)
+    assert result["xt_h2_pct"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("duty, second", [(0.53, 0.03), (0.47, 0.0)])
+def test_core_duty_and_harmonic(duty, second):
+    result = figures(record(duty=duty, second=second))
+    assert result["duty_core_pct"] == pytest.approx(100 * duty, abs=0.05)
+    assert result["xt_h2_pct"] == pytest.approx(100 * second, abs=0.02)
+
+
+def test_clock_missing():
+    table = record()
+    del table["v(clk_out)"]
+    with pytest.raises(waveform.MeasureError):
+        figures(table)
 
 
 def test_supply_current_is_a_time_average():

@@ -247,3 +247,41 @@ def test_read_one_row(tmp_path):
     path.write_text(" vdd gm_us\n")
     with pytest.raises(w.MeasureError):
         w.read_table(path, min_rows=1)
+
+
+# ----------------------------------------------------------------------------
+# Harmonic content
+# ----------------------------------------------------------------------------
+
+def harmonic_record(second=0.01, third=0.0, points=200, cycles=40, phase=0.3):
+    f = 12e6
+    base = np.linspace(0, 1, points, endpoint=False)
+    base = np.concatenate((base[base < 0.3], np.linspace(0.3, 1, 3 * points, endpoint=False)))
+    t = (np.arange(cycles)[:, None] + base[None, :]).ravel() / f
+    t = np.append(t, cycles / f)
+    v = 0.45 + 0.35 * np.sin(2 * np.pi * f * t) + 0.35 * second * np.sin(4 * np.pi * f * t + phase)
+    v += 0.35 * third * np.sin(6 * np.pi * f * t)
+    return t, v, f
+
+
+def test_harmonic_known():
+    t, v, f = harmonic_record(second=0.01)
+    assert w.harmonic_pct(t, v, f, 2) == pytest.approx(1.0, abs=0.01)
+
+
+def test_harmonic_twice():
+    t, v, f = harmonic_record(second=0.02, third=0.005)
+    assert w.harmonic_pct(t, v, f, 2) == pytest.approx(2.0, abs=0.01)
+    assert w.harmonic_pct(t, v, f, 3) == pytest.approx(0.5, abs=0.01)
+
+
+def test_harmonic_short_record():
+    t, v, f = harmonic_record(cycles=5)
+    with pytest.raises(w.MeasureError):
+        w.harmonic_pct(t, v, f, 2)
+
+
+def test_harmonic_no_fundamental():
+    t, v, f = harmonic_record()
+    with pytest.raises(w.MeasureError):
+        w.harmonic_pct(t, np.full_like(t, 0.45), f, 2)

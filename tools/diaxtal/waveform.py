@@ -101,6 +101,34 @@ def duty_cycle_pct(t, v, level, cycles_min=4):
     return 100.0 * high / (last - first)
 
 
+def harmonic_pct(t, v, fundamental, order, cycles_min=20):
+    """Amplitude of one harmonic over the fundamental's, in %, over whole periods from t[0]."""
+    if not fundamental > 0 or order < 2:
+        raise MeasureError(f"harmonic {order} of {fundamental} Hz")
+    count = int(math.floor((t[-1] - t[0]) * fundamental + 1e-9))
+    if count < cycles_min:
+        raise MeasureError(f"only {count} periods for a harmonic")
+    end = t[0] + count / fundamental
+    keep = t <= end
+    span, part = t[keep], v[keep]
+
+    # Each step is integrated exactly as a straight line, because the uneven
+    # steps of a transient would let the fundamental leak into the harmonic.
+    slope = np.diff(part) / np.diff(span)
+
+    def amplitude(n):
+        w = 2 * np.pi * n * fundamental
+        start = np.exp(-1j * w * span[:-1]) * (part[:-1] / (-1j * w) + slope / w**2)
+        stop = np.exp(-1j * w * span[1:]) * (part[1:] / (-1j * w) + slope / w**2)
+        return abs(np.sum(stop - start))
+
+    first = amplitude(1)
+    swing = float(part.max() - part.min())
+    if not swing > 0 or 2 * first / (end - t[0]) < 1e-3 * swing / 2:
+        raise MeasureError("no fundamental")
+    return 100.0 * amplitude(order) / first
+
+
 def peak_to_peak(t, v, start, stop):
     _, part = window(t, v, start, stop)
     return float(np.max(part) - np.min(part))
