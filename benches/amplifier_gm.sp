@@ -3,14 +3,18 @@ amplifier_gm: small-signal transconductance at the trip point, code-31 current
 * amplifier_gm.sp    gm at the self-biased trip point
 * ----------------------------------------------------------------------------
 
+.include benches/conditions/reference.spice
+.include benches/conditions/code_fixed.spice
 .option num_threads=1
 
-* 31 uA into idac with the reference's source impedance. The PMOS source
-* has no bypass in the macro either, so the PMOS adds little gm here too.
+* supply, reference and code 31
 Vdd   vdd  0    {vdd}
-Idac  vdd  idac dc 31u
-Rdac  vdd  idac 100meg
-Cdac  idac 0    1p
+Xref  iref diaxtal_reference
+Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code=31
+
+* The DAC feeds the PMOS source with no bypass, as in the macro, so the
+* PMOS adds little gm here too.
+Xdac  iref code4 code3 code2 code1 code0 idac pbias nbias vdd 0 diaxtal_dac
 
 * The inductor holds XT at the trip point at DC and opens the loop at
 * 12 MHz. XTB is shorted to AC ground through the ammeter.

@@ -8,28 +8,43 @@ dac_dnl: DAC steps over all 32 codes at the amplifier's code-31 voltage
 .option num_threads=1
 .csparam vsupply = {vdd}
 
-* The amplifier leaves 0.530 V of headroom at code 31 at tt, 0.153 V at ss_cold
-* and 1.009 V at ff_hot (bench dac, drawn amplifier), picked here by the
-* corner's supply. The output is held there at every code, so each step is
-* read at the lowest compliance of the search and apart from the amplifier.
-.param headroom={vdd < 1.75 ? 0.153 : (vdd > 1.85 ? 1.009 : 0.530)}
-
 * supply, reference and code
 Vdd vdd 0 {vdd}
 Xref iref diaxtal_reference
-Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code=0
+Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code=31
 
 Xdac iref code4 code3 code2 code1 code0 idac pbias nbias vdd 0 diaxtal_dac
 
-* hold source through 100 ohm, 3 mV at full scale
-Rhold idac hold 100
-Vhold hold 0 {vdd - headroom}
+* self-biased amplifier as the load at code 31, with XT joined to XTB at DC
+* by the inductor as the pseudo-resistor joins them in the core
+Rload idac idac_amp 1
+Xamp  xt xtb idac_amp vdd 0 diaxtal_amplifier
+Lbias xt xtb 1
+
+* hold source through 100 ohm, 3 mV at full scale, open until the amplifier's
+* operating point is known
+Rhold idac hold 1e12
+Vhold hold 0 0
 
 .control
-* The code sources are set in place and each operating point is solved
-* without a reset, which rebuilds the circuit and takes most of the run.
+* Loop vectors go in the constant plot, before any analysis, so that
+* destroy all keeps them.
 let current = vector(32)
 let k = 0
+
+* Code 31 into the amplifier gives the lowest compliance of the search. The
+* amplifier is then cut off and the output held at that voltage for every
+* code, so each step is read apart from the amplifier.
+op
+let idac_v = v(idac)
+let headroom_v = v(vdd) - v(idac)
+echo "headroom_v = $&headroom_v"
+alter @vhold[dc] = $&idac_v
+alter @rhold[resistance] = 100
+alter @rload[resistance] = 1e12
+
+* The code sources are set in place and each operating point is solved
+* without a reset, which rebuilds the circuit and takes most of the run.
 while k < 32
   let bit4 = floor(k/16) - 2*floor(k/32)
   let bit3 = floor(k/8) - 2*floor(k/16)

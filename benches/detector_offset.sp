@@ -4,7 +4,6 @@ detector_offset: follower offset at equal DC inputs
 * ----------------------------------------------------------------------------
 
 .include benches/conditions/reference.spice
-.include netlist/diaxtal_comparator.spice
 .option num_threads=1
 
 * XT mean under oscillation at code 31, from the startup bench: 0.44 V at
@@ -34,12 +33,12 @@ Rsrc src xt 200
 Cxt  xt  0  17.8p
 
 * ----------------------------------------------------------------------------
-* Detector and its load
+* Detector
 * ----------------------------------------------------------------------------
 
+* The comparator is left out. Its inputs reach only gates and a filter
+* capacitor, which draw no current at DC, so the outputs are the same.
 Xdet xt valley replica pbias nbias vdd 0 diaxtal_detector
-Xcmp valley replica above pbias nbias vdd 0 diaxtal_comparator
-Cw_above above 0 10f
 
 .control
 op

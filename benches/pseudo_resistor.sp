@@ -9,18 +9,16 @@ pseudo_resistor: small-signal resistance at rest and at the XTB extremes
 * where the resistance is lowest. The XTB side is stepped to its two extremes
 * at code 31 (near 0 V and vdd - 0.25 V) and to rest.
 .param vxt  = 0.45
-.param vxtb = 0.45
 
 Vdd  vdd 0 {vdd}
 Va   a   0 dc {vxt} ac 1
-Vb   b   0 dc {vxtb}
+Vb   b   0 dc 0.45
 Xdut a b vdd 0 diaxtal_pseudo_resistor
 
 .control
-set wr_singlescale
+* The XTB source is set in place, without the reset that alterparam needs.
 foreach level 0.45 0.0 1.55
-  alterparam vxtb = $level
-  reset
+  alter @vb[dc] = $level
   ac lin 1 100 100
   let r_mohm = 1e-6 / real(-i(va))
   print r_mohm

@@ -17,8 +17,16 @@ Squarer self-bias trip error from a slow sine at XT
 * 50 kHz and 1 mV at 10 kHz. At 5 kHz the coupling network has cut the slope
 * far enough that it is 0.2 to 0.3 mV (edge_offset_mv), and the mean of the
 * two edges cancels most of that.
+
+* The coupling network passes the slope of XT, so the input swings 19 to
+* 27 mV about the trip level and the stage switches where that swing meets
+* the trip error. For an error up to 0.85 of the swing, 16 mV at ff_hot and
+* beyond the limit, both edges fall between 0.05 and 0.95 of the first
+* period, after the start-up of the coupling network, so only that window
+* is run. A larger error leaves a measure without its edge and voids the run.
 .param fslow = 5e3
-.param tstop = {2 / fslow}
+.param tread = {0.05 / fslow}
+.param tstop = {0.95 / fslow}
 
 Vdd    vdd    0      {vdd}
 
@@ -44,21 +52,21 @@ Xload  clk 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
 Cwire  clk    0      50f
 
 .save v(sq) v(xsq.in) v(trip)
-* The input moves slowly and the stage switches only four times, so the step
+* The input moves slowly and the stage switches only twice, so the step
 * ceiling is 0.5 us and the truncation control places the points at the
 * edges. Both figures stay within 0.01 mV of a 10 ns ceiling at every corner.
 .tran 10n {tstop} 0 0.5u
 
 * ----------------------------------------------------------------------------
-* Measures, second period
+* Measures, first period
 * ----------------------------------------------------------------------------
 
 * the stage output falls as the input rises through the trip, and rises as
 * it falls
-.meas tran in_up     find v(xsq.in) when v(xsq.stage)={vdd/2} td={1 / fslow} fall=1
-.meas tran trip_up   find v(trip)   when v(xsq.stage)={vdd/2} td={1 / fslow} fall=1
-.meas tran in_down   find v(xsq.in) when v(xsq.stage)={vdd/2} td={1 / fslow} rise=1
-.meas tran trip_down find v(trip)   when v(xsq.stage)={vdd/2} td={1 / fslow} rise=1
+.meas tran in_up     find v(xsq.in) when v(xsq.stage)={vdd/2} td={tread} fall=1
+.meas tran trip_up   find v(trip)   when v(xsq.stage)={vdd/2} td={tread} fall=1
+.meas tran in_down   find v(xsq.in) when v(xsq.stage)={vdd/2} td={tread} rise=1
+.meas tran trip_down find v(trip)   when v(xsq.stage)={vdd/2} td={tread} rise=1
 
 .meas tran trip_error_mv  param='500 * ((in_up - trip_up) + (in_down - trip_down))'
 .meas tran edge_offset_mv param='500 * ((in_up - trip_up) - (in_down - trip_down))'

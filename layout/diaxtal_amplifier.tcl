@@ -56,7 +56,25 @@ proc tap_strip {x0 x1 y0 diff contact} {
     strap [expr {$x0 + 0.2}]  [expr {$y0 + 0.215}] [expr {$x1 - 0.2}]  [expr {$y0 + 0.385}] mcon
     strap [expr {$x0 + 0.14}] [expr {$y0 + 0.185}] [expr {$x1 - 0.14}] [expr {$y0 + 0.415}] met1
 }
-tap_strip 0.0 5.45 -1.1 psd psc
+# p-tap ring around the NMOS on vss
+# XTB swings below vss at the bottom of each cycle, so the drains inject
+# electrons. The ring collects them before they reach the PMOS well. Its top
+# edge carries no met1 where the xt riser crosses it.
+set ring_left   -1.2
+set ring_right  6.65
+set ring_bottom -1.1
+set ring_top    [expr {$nmos_top + 1.07}]
+tap_strip $ring_left $ring_right $ring_bottom psd psc
+foreach x [list $ring_left [expr {$ring_right - 0.6}]] {
+    strap $x $ring_bottom [expr {$x + 0.6}] [expr {$ring_top + 0.6}] psd
+    strap [expr {$x + 0.215}] [expr {$ring_bottom + 0.7}] [expr {$x + 0.385}] [expr {$ring_top - 0.1}] psc
+    strap [expr {$x + 0.215}] [expr {$ring_bottom + 0.04}] [expr {$x + 0.385}] [expr {$ring_top + 0.56}] li
+    strap [expr {$x + 0.215}] [expr {$ring_bottom + 0.75}] [expr {$x + 0.385}] [expr {$ring_top - 0.15}] mcon
+    strap [expr {$x + 0.185}] [expr {$ring_bottom + 0.14}] [expr {$x + 0.415}] [expr {$ring_top + 0.46}] met1
+}
+strap $ring_left $ring_top $ring_right [expr {$ring_top + 0.6}] psd
+strap [expr {$ring_left + 0.12}] [expr {$ring_top + 0.215}] [expr {$ring_right - 0.12}] [expr {$ring_top + 0.385}] psc
+strap [expr {$ring_left + 0.04}] [expr {$ring_top + 0.215}] [expr {$ring_right - 0.04}] [expr {$ring_top + 0.385}] li
 
 # The well gets a tap above the row as well as below it, because no p-diff
 # may lie more than 15 um from an n-tap. A strap past the row's end joins

@@ -135,8 +135,12 @@ rect li [expr {$switch_x - 1.05}] 5.385 [expr {$switch_x - 0.88}] 59.555
 cut mcon [expr {$switch_x - 0.965}] 8.3
 hline 8.3 $bus(vdd) [expr {$switch_x - 0.85}]
 cut via1 [expr {$bus(vdd) + 0.2}] 8.3
+# The inverters' vdd rail joins the vdd bus in met1 across the segment
+# buses. Through the li chain alone each inverter saw 2.0 kohm to the vdd
+# pin, and 0.39 kohm with this link, most of it in its own source tie.
 cut mcon [expr {$switch_x - 0.965}] 38.2
-hline 38.2 [expr {$switch_x - 1.085}] [expr {$vdd_rail + 0.2}]
+hline 38.2 $bus(vdd) [expr {$vdd_rail + 0.2}]
+cut via1 [expr {$bus(vdd) + 0.2}] 38.2
 cut via1 $vdd_rail 38.2
 
 foreach item $switches {
@@ -224,6 +228,8 @@ cut via1 [expr {$bus(nbias) + 0.2}] $nbias_y
 # pbias filter resistor
 # ----------------------------------------------------------------------------
 
+# Magic extracts the five fingers of 10.73 um as 50.01 um, the schematic's
+# 50 um.
 set resistor_x 40.5
 set resistor_y 57.5
 place res_high_po_0p35 rfilt [expr {$resistor_x - 1.835}] [expr {$resistor_y - 5.365}] \

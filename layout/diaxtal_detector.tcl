@@ -91,8 +91,8 @@ foreach name {XCv XCf XCr} k {0 1 2} {
 # Mean filter resistors
 # ----------------------------------------------------------------------------
 
-# Extraction counts only the fingers of a snake, so 34 fingers of 10 um give
-# the 340 um of the schematic. Each resistor is turned over so that both ends
+# Magic extracts each snake of 34 fingers of 10 um as 340.13 um, against
+# 340 um in the schematic. Each resistor is turned over so that both ends
 # face the row, and centred under its capacitor.
 foreach name {XRf1 XRf2 XRf3} k {0 1 2} {
     place $name sky130_fd_pr__res_high_po_0p35 [expr {$k * $cap_pitch}] 1.0 l 10 nx 34 snake 1

@@ -76,8 +76,10 @@ foreach name {XDp1 XMp1 XMp2 XRp1 XRp2 XMp3 XMp4 XDp2} k {0 1 2 3 4 5 6 7} {
 }
 
 # resistors
-# Magic extracts a snake about 3 um shorter than its fingers add up to, which
-# put XRfp 1.4 % short of 215 um, so the filter fingers are drawn longer.
+# The filter snakes are drawn with longer fingers than the schematic needs,
+# because Magic extracts them short: XRfn, 12 fingers of 45.23 um, as
+# 540.03 um and XRfp, 6 fingers of 36.33 um, as 214.47 um. XRb, 60 fingers
+# of 45 um, extracts as 2703.5 um, 0.13 % over its 2700 um.
 place $res XRfn 0     18 l 45.23  nx 12 snake 1
 place $res XRb  11.08 18 l 45     nx 60 snake 1
 place $res XRfp 62.0  18 l 36.33  nx 6  snake 1
@@ -145,9 +147,15 @@ via2 15.05 5.0
 via1 15.05 5.0
 
 # trip: replica drain to its loads and the bias resistor
-hwire met2 13.86 60.79 14.1 0.15
+# The track rises on met3 straight from the replica drain and runs on met2
+# 2.4 um clear of the stage track, because the trip level is a reference
+# that the stage's full-swing edges must not kick.
 via1 13.86 14.1
-via2 60.79 14.1
+via2 13.86 14.1
+vwire met3 13.86 14.1 17.0 0.2
+via2 13.86 17.0
+hwire met2 13.86 60.79 17.0 0.15
+via2 60.79 17.0
 vwire met3 60.79 6.0 19.645 0.2
 via2 60.79 6.0
 hwire met2 48.06 60.79 6.0 0.15
@@ -157,12 +165,13 @@ mcon 60.79 19.645
 via1 60.79 19.645
 via2 60.79 19.645
 
-# out: main drains to their loads
-hwire met2 10.96 42.0 14.6 0.15
+# stage: main drains to their loads
+hwire met2 10.96 16.76 14.6 0.15
 via1 10.96 14.6
 via1 16.76 14.6
-via2 42.0 14.6
-vwire met3 42.0 3.0 14.6 0.2
+via2 16.76 14.6
+hwire met3 16.76 42.2 14.6 0.2
+vwire met3 42.0 3.0 14.8 0.2
 via2 42.0 3.0
 hwire met2 40.26 59.76 3.0 0.15
 foreach x {40.26 44.16 55.86 59.76} {
@@ -313,7 +322,7 @@ proc port_label {name layer x y} {
 port_label xt    met3 36.5 44.4
 port_label out   met1 70.2 3.15
 port_label gate  met2 0.0  12.51
-port_label trip  met2 30.0 14.1
+port_label trip  met2 30.0 17.0
 port_label pbias met2 66.89 10.0
 port_label nbias met2 0.0  19.645
 port_label vdd   met1 47.0 0.12
