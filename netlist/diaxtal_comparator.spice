@@ -94,15 +94,11 @@ XMi2p above_b trip vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.2
 XMi3n above above_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMi3p above above_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* ----------------------------------------------------------------------------
-* Wire estimates
-* ----------------------------------------------------------------------------
+* Weak keeper from above_b onto trip, a latch with the second stage. out1
+* moves under 1 mV/ns at the trip, and without it a few millivolts of kick
+* on out1 made above bounce for 1 to 2 ns. At L 4 the first stage overcomes
+* it once out1 is clear of its threshold.
+XMkn trip above_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMkp trip above_b vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=4 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-Cw_valley_f valley_f vss 5f
-Cw_src_r   src_r   vss 5f
-Cw_src_v   src_v   vss 5f
-Cw_fold    fold    vss 5f
-Cw_out1    out1    vss 3f
-Cw_trip    trip    vss 3f
-Cw_above_b above_b vss 3f
 .ends

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_layout.py    drawn core, five blocks side by side, as PNG
+# plot_layout.py    drawn core, six blocks side by side, as PNG
 # ----------------------------------------------------------------------------
 
 import os
@@ -11,7 +11,14 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-BLOCKS = ("diaxtal_amplifier", "diaxtal_pseudo_resistor", "diaxtal_dac", "diaxtal_detector", "diaxtal_squarer")
+BLOCKS = (
+    "diaxtal_amplifier",
+    "diaxtal_pseudo_resistor",
+    "diaxtal_dac",
+    "diaxtal_detector",
+    "diaxtal_comparator",
+    "diaxtal_squarer",
+)
 GAP_UM = 10.0
 
 
