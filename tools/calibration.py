@@ -296,7 +296,7 @@ def model_blocks(header, netlist, folder):
                              "benches/conditions/pins.spice", "benches/conditions/reference.spice",
                              "benches/conditions/code_fixed.spice")
     run_ngspice(blocks, "blocks", model.block_deck(deck_includes))
-    run_ngspice(blocks, "trip", model.trip_deck(deck_includes))
+    run_ngspice(blocks, "trip", model.trip_deck(deck_includes, model.xt_means(blocks)))
     return model.block_parameters(blocks)
 
 

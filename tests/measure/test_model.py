@@ -55,6 +55,79 @@ def test_fundamentals_need_three_windows():
 
 
 # ----------------------------------------------------------------------------
+# Rn records
+# ----------------------------------------------------------------------------
+
+STAIR_RN = (30.0, 20.0, 14.0, 9.0)
+STAIR_MEAN = (0.50, 0.45, 0.42, 0.43)
+
+
+def stair_record(small_rn=60.0, points_per_cycle=20):
+    """Drive of the schedule into a resistance of -Rn that steps with the stairs."""
+    stairs, points = model.schedule()
+    t = np.arange(0.0, stairs[-1][1] + 1e-9, PERIOD / points_per_cycle)
+    level = np.interp(t, *zip(*points))
+    drive = level * np.sin(2 * np.pi * model.F_DRIVE * t)
+    rn = np.full_like(t, small_rn)
+    mean = np.full_like(t, 0.55)
+    for (start, _), value, centre in zip(stairs, STAIR_RN, STAIR_MEAN):
+        rn[t >= start] = value
+        mean[t >= start] = centre
+    xt = mean + 500.0 * drive
+    return t, drive, -rn * drive, xt
+
+
+def test_stair_readings_give_amplitude_rn_and_mean_of_each_stair():
+    readings = model.stair_readings(stair_record())
+    assert len(readings) == len(model.I_STAIRS)
+    for (vpp, rn, mean), current, value, centre in zip(readings, model.I_STAIRS, STAIR_RN, STAIR_MEAN):
+        assert vpp == pytest.approx(1000.0 * current, rel=0.01)
+        assert rn == pytest.approx(value, rel=1e-3)
+        assert mean == pytest.approx(centre, abs=1e-3)
+
+
+def test_small_signal_reads_the_small_level():
+    vpp, rn = model.small_signal(stair_record(small_rn=55.0))
+    assert vpp == pytest.approx(1000.0 * model.I_SMALL, rel=0.01)
+    assert rn == pytest.approx(55.0, rel=1e-3)
+
+
+def test_stair_readings_fail_on_a_short_record():
+    t, drive, across, xt = stair_record()
+    keep = t < model.schedule()[0][-1][0] + 5e-6
+    with pytest.raises(MeasureError):
+        model.stair_readings((t[keep], drive[keep], across[keep], xt[keep]))
+
+
+def test_lock_means_follow_the_current_where_rn_equals_rk():
+    low = [(0.50, 10.0, 0.46), (0.62, 8.0, 0.42), (0.74, 6.0, 0.40)]
+    high = [(0.50, 30.0, 0.50), (0.62, 20.0, 0.46), (0.74, 11.0, 0.44)]
+    means = model.lock_means(low, high, 12.0)
+    assert means[0] == pytest.approx((0.50, 0.46 + 0.1 * 0.04))
+    assert means[1] == pytest.approx((0.62, 0.42 + (1 / 3) * 0.04))
+    assert means[2] == pytest.approx((0.74, 0.44))
+    with pytest.raises(MeasureError):
+        model.lock_means(high, low, 12.0)
+
+
+def test_mean_expression_is_flat_outside_the_table_and_scaled_to_the_source():
+    text = model.mean_expression([(0.5, 0.47), (0.86, 0.41)])
+    values = [float(x) for x in text[len("pwl(v(envelope), "):-1].split(",")]
+    assert values[:2] == [0.0, 0.47] and values[-2:] == [10.0, 0.41]
+    assert values[2] == pytest.approx(0.5 / model.source_gain(), rel=1e-4)
+    assert 0.95 < model.source_gain() < 0.98
+
+
+def test_block_deck_takes_c0_from_the_crystal_file(tmp_path):
+    crystal_file = tmp_path / "crystal.spice"
+    crystal_file.write_text(".subckt diaxtal_crystal_real a b\nLk a m1 24m\nCk m1 m2 7.368f\nRk m2 b 12\n"
+                            "C0 a b 3.3p\n.ends\n")
+    deck = model.block_deck("* includes", crystal_file)
+    assert "diaxtal_crystal_open c0=3.3e-12" in deck
+    assert "c0=4p" not in deck
+
+
+# ----------------------------------------------------------------------------
 # Trip and lag
 # ----------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from tools.diaxtal import waveform
+from tools.diaxtal import crystal, waveform
 from tools.diaxtal.waveform import MeasureError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -17,88 +17,132 @@ F_DRIVE = 12.0e6
 BOLTZMANN = 1.380649e-23
 
 # ----------------------------------------------------------------------------
-# Drive schedule
+# Rn records
 # ----------------------------------------------------------------------------
 
-# Rn is read at these codes and interpolated in DAC current between them.
-# They bracket the locks at codes 9 to 12 at the three corners, and outside
-# them Rn is extended along the two curves.
-CURVE_CODES = (13, 9)
+# One record a code, each from the operating point at its own code. With the
+# bias settled, Rn is linear in the DAC current to within 0.1 ohm between
+# these codes, which bracket the locks at codes 8 to 18.
+CURVE_CODES = (8, 18)
 
-# Sine current in place of the motional arm, peak amperes: XT near 0.95 V
-# peak to peak at the top of each ramp and 0.50 V at the bottom.
-I_TOP = 0.91e-3
-I_BOTTOM = 0.48e-3
+# Sine current in place of the motional arm, peak amperes. The small level
+# gives XT near 0.04 V peak to peak, where the amplifier's gm is within 3 % of
+# its small-signal value, and the stairs near 0.50, 0.62, 0.74 and 0.86 V,
+# across the threshold's range.
+I_SMALL = 0.04e-3
+I_STAIRS = (0.49e-3, 0.61e-3, 0.73e-3, 0.85e-3)
 
-# The bias of XT keeps the history of the amplitude for 15 to 20 us, and the
-# oscillator reaches each code from a larger amplitude. Each curve is
-# therefore read on a slow falling ramp, after the first code is held at the
-# top for 20 us and the second for 10 us.
-T_RISE_IN = 2e-6
-T_SETTLE = 20e-6
-T_CODE = 10e-6
-T_RAMP = 30e-6
+# The bias of XT settles with a time constant of 12 to 15 us after a step of
+# amplitude, and of 20 to 35 us above 0.8 V. The first stair starts from the
+# operating point and the last settles slowest, so these are held longest.
+# Rn is read over the last 3 us of each stair, and over the last 1 us of the
+# small level, after the network has settled from the rise-in.
+T_RISE_IN = 0.3e-6
+T_SMALL = 3e-6
+T_HOLDS = (25e-6, 15e-6, 12e-6, 23e-6)
+T_READ = 3e-6
 WINDOW_CYCLES = 12
-EDGE = 5e-9
+EDGE = 50e-9
 
 
 def schedule():
-    """Falling ramps (code, start, stop), and the drive envelope as PWL points."""
-    ramps = []
-    points = [(0.0, 0.0), (T_RISE_IN, I_TOP)]
-    t = T_RISE_IN + T_SETTLE
-    for index, code in enumerate(CURVE_CODES):
-        if index > 0:
-            points += [(t + 50e-9, I_TOP)]
-            t += T_CODE
-        points += [(t, I_TOP), (t + T_RAMP, I_BOTTOM)]
-        ramps.append((code, t, t + T_RAMP))
-        t += T_RAMP
-    return ramps, points
-
-
-def code_times(ramps):
-    """Times at which each curve code is set, the first at time zero."""
-    return [(0.0 if index == 0 else start - T_CODE, code) for index, (code, start, _) in enumerate(ramps)]
+    """Stairs (start, stop), and the drive envelope as PWL points."""
+    points = [(0.0, 0.0), (T_RISE_IN, I_SMALL), (T_SMALL, I_SMALL)]
+    stairs = []
+    t = T_SMALL
+    for current, hold in zip(I_STAIRS, T_HOLDS):
+        points += [(t + EDGE, current), (t + hold, current)]
+        stairs.append((t, t + hold))
+        t += hold
+    return stairs, points
 
 
 # ----------------------------------------------------------------------------
-# Deck
+# Decks
 # ----------------------------------------------------------------------------
 
 def pwl(points):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
 
 
-def bit_sources(changes):
-    """One PWL source a code bit, with 5 ns edges, into the logic's buffers."""
-    lines = []
-    for bit in range(5):
-        level = [(code >> bit) & 1 for _, code in changes]
-        points = [(0.0, f"{{vdd*{level[0]}}}")]
-        for (when, _), before, after in zip(changes[1:], level[:-1], level[1:]):
-            if before != after:
-                points += [(when, f"{{vdd*{before}}}"), (when + EDGE, f"{{vdd*{after}}}")]
-        text = " ".join(f"{t:.6g} {v}" for t, v in points)
-        lines.append(f"Vb{bit} in{bit} 0 PWL({text})")
-        lines.append(f"Xb{bit} in{bit} 0 0 vdd vdd code{bit} sky130_fd_sc_hd__buf_1")
-    return "\n".join(lines)
+def block_deck(includes, crystal_file=crystal.CRYSTAL_FILE):
+    stairs, points = schedule()
+    codes = " ".join(str(code) for code in CURVE_CODES)
+    c0 = crystal.arm("real", crystal_file)["C0"]
+    return f"""model blocks: Rn against amplitude, with the pins and the real DAC
+.option num_threads=1
+{includes}
+.param code={CURVE_CODES[0]}
+
+* supply, reference and code
+Vdd vdd 0 {{vdd}}
+Xref iref diaxtal_reference
+Xcode code4 code3 code2 code1 code0 vdd 0 diaxtal_code_fixed code={{code}}
+
+* macro and its output load
+Xcore xt xtb iref code4 code3 code2 code1 code0 above clk_out vdd 0 diaxtal_core
+Xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
+Cwire clk_out 0 50f
+
+* pins, the crystal's C0, and a sine current in place of the motional arm
+Xpin1 xt board_xt diaxtal_pin
+Xpin2 xtb board_xtb diaxtal_pin
+Xc0 board_xt board_xtb diaxtal_crystal_open c0={c0:g}
+Venvelope envelope 0 PWL({pwl(points)})
+Bdrive board_xtb board_xt I = v(envelope)*sin(2*pi*{F_DRIVE:g}*time)
+
+.save v(xt) v(board_xt) v(board_xtb) v(envelope)
+.control
+set wr_singlescale
+set wr_vecnames
+
+* A 2 ns step read Rn up to 1 ohm low near rk against 1 ns, which moved
+* the amplitude at code 9 by 5 %.
+foreach curve {codes}
+  alterparam code = $curve
+  reset
+  destroy all
+  option klu
+  tran 1n {stairs[-1][1]:g}
+  let ienv = v(envelope)
+  wrdata rn_{{$curve}}.dat v(xt) v(board_xt) v(board_xtb) ienv
+end
+.endc
+.end
+"""
 
 
 # Source peak to peak of the trip record: a rising and a falling ramp of
-# 30 mV/us, the same pair at 10 mV/us, then a step down for the lag. An edge
-# seen on a ramp is late by the ramp's slope times the detector's lag, so
-# each trip is extended linearly from the two slopes to a slope of zero.
-# The 2 ns step reads a trip about 1 % high against 1 ns (design notes, note
-# 37). It is kept, so that the block runs stay under 5 CPU-minutes a corner.
-TRIP_POINTS = ((0.0, 0.50), (5e-6, 0.50), (20e-6, 0.95), (35e-6, 0.50), (40e-6, 0.50), (85e-6, 0.95),
-               (130e-6, 0.50), (130.05e-6, 0.95), (136e-6, 0.95), (136.05e-6, 0.50), (142e-6, 0.50))
-TRIP_RAMPS = {"rise_fast": (5e-6, 20e-6), "fall_fast": (20e-6, 35e-6), "rise_slow": (40e-6, 85e-6),
-              "fall_slow": (85e-6, 130e-6)}
-TRIP_STEP = (136e-6, 142e-6)
+# 30 mV/us, the same pair at 10 mV/us, then a step down for the lag. XT is
+# 3.5 % below the source, so the ramps span 0.39 to 1.02 V at XT, the
+# threshold's range at the crossings with room for the lag of the fast ramps.
+# An edge seen on a ramp is late by the ramp's slope times the detector's
+# lag, so each trip is extended linearly from the two slopes to a slope of
+# zero. The 2 ns step reads a trip about 1 % high against 1 ns (design notes,
+# note 37).
+TRIP_POINTS = ((0.0, 0.40), (5e-6, 0.40), (27e-6, 1.06), (49e-6, 0.40), (54e-6, 0.40), (120e-6, 1.06),
+               (186e-6, 0.40), (186.05e-6, 1.06), (192e-6, 1.06), (192.05e-6, 0.40), (198e-6, 0.40))
+TRIP_RAMPS = {"rise_fast": (5e-6, 27e-6), "fall_fast": (27e-6, 49e-6), "rise_slow": (54e-6, 120e-6),
+              "fall_slow": (120e-6, 186e-6)}
+TRIP_STEP = (192e-6, 198e-6)
+R_SOURCE = 200.0
+C_XT = 17.8e-12
+C_AMPLIFIER = 0.4e-12
 
 
-def trip_deck(includes):
+def source_gain():
+    """XT peak to peak over source peak to peak through the pin's RC."""
+    return 1.0 / abs(1 + 2j * math.pi * F_DRIVE * R_SOURCE * (C_XT + C_AMPLIFIER))
+
+
+def mean_expression(means):
+    """XT mean against the source envelope, held flat outside the table."""
+    gain = source_gain()
+    pairs = [(0.0, means[0][1])] + [(vpp / gain, mean) for vpp, mean in means] + [(10.0, means[-1][1])]
+    return "pwl(v(envelope), " + ", ".join(f"{x:.5g}, {y:.5g}" for x, y in pairs) + ")"
+
+
+def trip_deck(includes, means):
     return f"""model blocks: DAC current a code, comparator trips and detector lag
 .option num_threads=1
 {includes}
@@ -114,12 +158,13 @@ Xdac iref code4 code3 code2 code1 code0 idac_dac pbias nbias vdd 0 diaxtal_dac
 Vprobe idac_dac idac 0
 Xamp pxt pxt idac vdd 0 diaxtal_amplifier
 
-* XT near 0.37 V through the pin's source impedance, amplitude scheduled
+* XT through the pin's source impedance, amplitude scheduled, mean as in the
+* Rn records at the same amplitude
 Venvelope envelope 0 PWL({pwl(TRIP_POINTS)})
-Bsrc src 0 V = 0.37 + 0.5*v(envelope)*sin(2*pi*{F_DRIVE:g}*time)
-Rsrc src xt 200
-Cxt  xt  0  17.8p
-Camp xt  0  0.4p
+Bsrc src 0 V = {mean_expression(means)} + 0.5*v(envelope)*sin(2*pi*{F_DRIVE:g}*time)
+Rsrc src xt {R_SOURCE:g}
+Cxt  xt  0  {C_XT:g}
+Camp xt  0  {C_AMPLIFIER:g}
 
 * sensing chain and its load
 Xdet xt valley replica pbias nbias vdd 0 diaxtal_detector
@@ -135,6 +180,8 @@ set wr_vecnames
 foreach step 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   alterparam code = $step
   reset
+  * Old plots go first, so a failed operating point cannot leave a stale current.
+  destroy all
   op
   let idac = i(vprobe)
   wrdata dac_{{$step}}.op idac
@@ -142,48 +189,6 @@ end
 option klu
 tran 2n {TRIP_POINTS[-1][0]:g}
 wrdata trip.dat v(xt) v(above) v(vdd)
-.endc
-.end
-"""
-
-
-def block_deck(includes):
-    ramps, points = schedule()
-    stop = ramps[-1][2]
-    return f"""model blocks: Rn against amplitude, with the pins and the real DAC
-.option num_threads=1
-{includes}
-
-* supply and reference
-Vdd vdd 0 {{vdd}}
-Xref iref diaxtal_reference
-
-* code schedule through the logic's output buffers
-{bit_sources(code_times(ramps))}
-
-* macro and its output load
-Xcore xt xtb iref code4 code3 code2 code1 code0 above clk_out vdd 0 diaxtal_core
-Xload clk_out 0 0 vdd vdd clk_load sky130_fd_sc_hd__clkbuf_4
-Cwire clk_out 0 50f
-
-* pins, C0, and a sine current in place of the motional arm
-Xpin1 xt board_xt diaxtal_pin
-Xpin2 xtb board_xtb diaxtal_pin
-Xc0 board_xt board_xtb diaxtal_crystal_open c0=4p
-Venvelope envelope 0 PWL({pwl(points)})
-Bdrive board_xtb board_xt I = v(envelope)*sin(2*pi*{F_DRIVE:g}*time)
-
-.save v(xt) v(board_xt) v(board_xtb) v(envelope)
-.control
-set wr_singlescale
-set wr_vecnames
-
-* A 2 ns step read Rn up to 1 ohm low near rk against 1 ns, which moved
-* the amplitude at code 9 by 5 %.
-option klu
-tran 1n {stop:g}
-let ienv = v(envelope)
-wrdata blocks.dat v(xt) v(board_xt) v(board_xtb) ienv
 .endc
 .end
 """
@@ -237,6 +242,60 @@ def fundamentals(t, drive, across, xt, start, stop, cycles=WINDOW_CYCLES):
         _, swing = waveform.cycle_peak_to_peak(t[keep], xt[keep], period)
         rows.append((0.5 * (a + b), float(swing.mean()), float(-(v1 / i1).real)))
     return np.array(rows)
+
+
+def rn_record(folder, code):
+    """Time, drive current, voltage across the pins and XT of one Rn record."""
+    table = waveform.read_table(Path(folder) / f"rn_{code}.dat")
+    t = waveform.column(table, "time")
+    across = waveform.column(table, "v(board_xt)") - waveform.column(table, "v(board_xtb)")
+    drive = waveform.column(table, "ienv") * np.sin(2 * np.pi * F_DRIVE * t)
+    return t, drive, across, waveform.column(table, "v(xt)")
+
+
+def small_signal(record):
+    """(XT peak to peak, Rn) on the small level, before the bias has moved."""
+    rows = fundamentals(*record, T_SMALL - 1e-6, T_SMALL, cycles=4)
+    return float(rows[:, 1].mean()), float(rows[:, 2].mean())
+
+
+def stair_readings(record):
+    """(XT peak to peak, Rn, XT mean) over the last microseconds of each stair."""
+    t, drive, across, xt = record
+    stairs, _ = schedule()
+    if t[-1] < stairs[-1][1] * (1 - 1e-6):
+        raise MeasureError(f"the record ends at {t[-1]:.4g} s, before its last stair")
+    readings = []
+    for _, stop in stairs:
+        rows = fundamentals(t, drive, across, xt, stop - T_READ, stop)
+        part, level = waveform.window(t, xt, stop - T_READ, stop)
+        mean = waveform.mean_over_periods(part, level, 1.0 / F_DRIVE)
+        readings.append((float(rows[:, 1].mean()), float(rows[:, 2].mean()), mean))
+    amplitudes = [vpp for vpp, _, _ in readings]
+    if not all(high > low for low, high in zip(amplitudes, amplitudes[1:])):
+        raise MeasureError(f"stair amplitudes {amplitudes} do not rise")
+    return readings
+
+
+def lock_means(low, high, rk):
+    """XT mean at each stair, at the DAC current where Rn equals rk.
+
+    low and high are the stair readings at the lower and higher curve code.
+    Beyond the curves the mean of the nearer one is taken.
+    """
+    means = []
+    for (vpp_low, rn_low, mean_low), (vpp_high, rn_high, mean_high) in zip(low, high):
+        if not rn_high > rn_low:
+            raise MeasureError(f"Rn does not rise with the code at {vpp_low:.3f} V")
+        share = min(max((rk - rn_low) / (rn_high - rn_low), 0.0), 1.0)
+        means.append((0.5 * (vpp_low + vpp_high), mean_low + share * (mean_high - mean_low)))
+    return means
+
+
+def xt_means(folder, crystal_file=crystal.CRYSTAL_FILE):
+    """Settled XT mean against amplitude from the Rn records, for the trip deck."""
+    low, high = (stair_readings(rn_record(folder, code)) for code in CURVE_CODES)
+    return lock_means(low, high, crystal.arm("real", crystal_file)["Rk"])
 
 
 def edge_on_ramp(t, above, supply, direction, start, stop):
@@ -293,30 +352,28 @@ def block_parameters(folder):
     """Model parameters from the block runs in folder, as a dict."""
     folder = Path(folder)
     currents = dac_currents(folder)
-    table = waveform.read_table(folder / "blocks.dat")
-    t = waveform.column(table, "time")
-    xt = waveform.column(table, "v(xt)")
-    across = waveform.column(table, "v(board_xt)") - waveform.column(table, "v(board_xtb)")
-    drive = waveform.column(table, "ienv") * np.sin(2 * np.pi * F_DRIVE * t)
-
-    ramps, _ = schedule()
     curves = []
-    for code, start, stop in ramps:
-        rows = fundamentals(t, drive, across, xt, start, stop)
-        order = np.argsort(rows[:, 1])
-        curves.append((float(currents[code]), rows[order, 1], rows[order, 2]))
+    small_vpp = []
+    for code in CURVE_CODES:
+        record = rn_record(folder, code)
+        small = small_signal(record)
+        readings = stair_readings(record)
+        if not small[0] < readings[0][0]:
+            raise MeasureError(f"code {code}: the small level at {small[0]:.3f} V is not below the stairs")
+        grid = [small[0]] + [vpp for vpp, _, _ in readings]
+        rn = [small[1]] + [value for _, value, _ in readings]
+        curves.append((float(currents[code]), np.array(grid), np.array(rn)))
+        small_vpp.append(small[0])
     rise, fall, lag = trip_parameters(folder)
 
-    # The envelope starts from the crystal's thermal noise, kT in Lk.
-    small = fundamentals(t, drive, across, xt, 0.0, T_RISE_IN, cycles=4)[1]
-    volts_per_ampere = small[1] / (2 * np.interp(small[0], [0, T_RISE_IN], [0, I_TOP]))
+    # XT peak volts per ampere of motional current, for the start amplitude
     return {
         "dac": currents,
         "curves": curves,
         "trip_rise": rise,
         "trip_fall": fall,
         "lag": lag,
-        "volts_per_ampere": float(volts_per_ampere),
+        "volts_per_ampere": float(np.mean(small_vpp) / (2 * I_SMALL)),
     }
 
 
