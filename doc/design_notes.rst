@@ -622,7 +622,7 @@ about 1 us longer than before (``make crossings``, design review section
 The model's Rn against amplitude is read on the whole macro with pins, C0
 and the real DAC, a 12 MHz sine current in place of the motional arm
 (``tools/diaxtal/model.py``). The figures below come from its block decks,
-run by hand at tt, ss_cold and ff_hot with the headers and extracted cells
+run outside CI at tt, ss_cold and ff_hot with the headers and extracted cells
 of the clean-clone run of e0943a4, and are compared with the lock of the
 whole circuit in that run.
 
@@ -752,3 +752,162 @@ targets side by side. ``flow/run_flow.sh`` now clears MAKEFLAGS and runs
 the flow's make serially, and the flow's tools keep their threads through
 NUM_CORES. Under ``make -j6`` the flow then finished in 168 s with the
 figures of a plain run.
+
+48. Duty bench started at the sine's mean
+=========================================
+
+The duty bench spent 8 us of its 11 us transient letting the squarer's
+input mean settle. A sine that starts at its mean steps the charge on the
+coupling network (2.5 Mohm and 1.0 pF, 3.3 us at ss_cold) by about
+A / (w tau), which then decays. A first attempt started the sine at its
+peak with a SIN source of phase 90 degrees. ngspice takes the operating
+point with the source at its value at time zero, its peak, so the input
+settled about 0.70 V with the trip offset by -78 mV, and the duty read 30
+to 40 %. The source is now a B source that holds the mean until time zero
+and is a cosine from then on, so the operating point sits at the mean and
+the waveform starts at a peak with no step in the coupling network's
+charge. The settling time is 2 us. At --samples 0 on the extracted leaves
+(``signoff sim``, duty at vpp 0.5 and 1.0) the duty moved by at most
+0.06 % at the three corners (48.468 and 50.859 % before, 48.406 and
+50.807 % after at tt), and the input drift over the window rose from at
+most 0.16 mV to at most 0.65 mV (ss_cold, 1.0 V), inside row
+``duty_settled``'s 1 mV. Each run fell from 30 to 16.5 s.
+
+49. Squarer trip read in the first period
+=========================================
+
+The squarer's trip bench ran two periods of its 5 kHz sine and read the
+edges in the second. Both edges are read in the first period now, which
+cuts the transient from 400 to 190 us. The coupling network passes the
+slope of XT, so the stage input swings about the trip level by 18.6 mV at
+ff_hot, 22 mV at tt and 27 mV at ss_cold, and the stage switches where
+that swing meets the trip error. A first window of 0.1 to 0.85 of the
+period found both edges only for an error up to about 11 mV at ff_hot,
+inside the 15 mV limit, and a larger error would have voided the run. The
+window is now 0.05 to 0.95 of the period, which finds both edges for an
+error up to 0.89 of the swing (16 mV at ff_hot). ``signoff run`` of the
+squarer configuration gave the same worst figure, -8.9646 mV, with the old
+and the new deck, and the saving is 5 CPU-s over its 60 runs.
+
+50. Gain bench fed by the DAC
+=============================
+
+With the amplifier fed by the DAC at code 31 in place of an ideal 31 uA
+source, the worst gm of row ``amplifier_gm`` fell from 478.6 to 455.6 uS
+(tt, 125 C, sample 7) and the spread widened to 455.6 to 720.1 uS, because
+the DAC's full-scale mismatch of about 5 % now reaches the amplifier. The
+limit of 226 uS is still met by a factor of two. The DNL bench finds its
+hold voltage the same way, from the amplifier at code 31 in the same deck,
+and reads 0.525 to 0.536 V of headroom at tt, 0.148 to 0.159 V at ss_cold
+and 1.003 to 1.015 V at ff_hot over the samples, where the old deck typed
+in 0.530, 0.153 and 1.009 V. Its worst DNL did not move (0.2807 LSB).
+
+The block configurations' run times in the CI table were wall times with
+every configuration running at once, and mostly time spent waiting for a
+core. Each of their runs takes 0.15 to 0.5 CPU-s, of which about 0.13 s is
+the loading of the kit's models, so their five benches together take about
+2 CPU-minutes and there is little to gain from shortening them.
+
+51. Comparator output oscillation from wiring coupling
+======================================================
+
+On its first extraction the drawn comparator made ``above`` oscillate near
+500 MHz at the trip, and the trip bench read 43 edges. The ``above`` bus
+ran along the channel next to ``out1`` and coupled 1.96 fF onto it, which
+closed a negative loop through the three inverters. Moving ``out1`` next
+to vdd with pbias between them as a shield left 0.15 fF, which still gave
+one bounce. The hysteresis devices now sit after the inverters, so
+``above`` is wired only at the end of the row, and the extraction shows no
+capacitance between ``above`` and ``out1``.
+
+52. Output bounce at the comparator's trip
+==========================================
+
+``out1`` moves by under 1 mV/ns near the trip, so the first inverter
+leaves its output close to the second stage's threshold, and a few
+millivolts of kick on ``out1`` made ``above`` bounce for 1 to 2 ns. The
+kick came from the first stage's own Miller capacitance, and in the layout
+also from the wiring of note 51. The schematic alone failed the trip bench
+at ff_hot with two edges. A weak keeper from above_b onto the first
+inverter's output (NMOS W 0.42, PMOS W 0.84, both L 4) now forms a latch
+with the second stage. No bounce was seen with it, even with the 1.96 fF of
+coupling added back. The trip moved by under 0.3 mV at the three corners,
+the keeper draws no current when settled, and the comparator still draws
+2.08 uA at tt. With the keeper and the drawn wiring the falling trip of
+the sensing sweep lies 8.4 to 9.0 % below the rising one, against 6.5 to
+7.3 % on the schematic.
+
+53. Static trip of the comparator
+=================================
+
+The comparator's own bench first swept the input difference with .dc. Near
+the trip ngspice fell back to gmin stepping and landed on either branch,
+so the bench read 0 mV of hysteresis at tt and -3.5 mV at ff_hot, and each
+run took about 60 CPU-s. The bench now ramps the difference at 0.1 mV/us,
+which reads the rising trip about 1.5 mV above its static value (4 mV at
+1 mV/us), in 1.9 CPU-s a run.
+
+The budget's I R of 0.28 V is not the design's. The valley follower reads
+short by d = 0.12 V at tt rather than the 72 mV of the plan (note 9), so
+I R is 0.35 - 0.12 = 0.23 V, and row ``trip_difference`` is centred there.
+Over 20 samples its figure was 210.3 to 235.8 mV at tt, 209.7 to 240.2 mV
+at ss_cold and 206.4 to 228.3 mV at ff_hot (``signoff run`` of the
+comparator configuration), inside 198.5 to 263 mV.
+
+54. Trip bench over the whole threshold range
+=============================================
+
+The trip bench ramped one way from 0.57 to 0.88 V, so it could not read
+the trips at the passive crossings (0.544 and 0.870 V). It now ramps at
+40 mV/us from 0.46 V with 2 ns steps and stops once ``above`` rises, which
+reads 55 to 75 mV high. It then restarts 0.15 V below that edge at
+10 mV/us with 1 ns steps, the old slope, so the lag of about 20 mV and the
+figure do not move. The same mismatch sample is kept across the restart,
+and the deck stops 1 us after the edge. Against the old deck the figure
+moved by -0.07 to +0.18 mV over 20 samples at tt, and each run fell from
+20 to 9 CPU-s. The new deck reads 0.550 V at ss_cold_low and 0.878 V at
+ff_hot_high. Its output-chatter check now sees only about 12 cycles after
+the edge, where the old deck saw the whole ramp.
+
+55. Rn read on held amplitudes
+==============================
+
+The model's Rn curves were read on falling ramps, so the bias of XT still
+carried the amplitude's history (note 41), and the curves at codes 9 and
+13 did not reach the lock at code 18 of the ff_hot_high crossing. After a
+step of amplitude the bias settles through the pseudo-resistor with a time
+constant of 12 to 15 us, and of 20 to 35 us above 0.8 V peak to peak. Held
+from the operating point at 0.676 V and code 9 at ss_cold, Rn rose from
+5.3 to 11.5 ohm over 60 us, and at 0.856 V and code 18 at ff_hot_high from
+5.8 to 11.8 ohm over 114 us.
+
+Rn is now read on rising stairs near 0.50, 0.62, 0.74 and 0.86 V, held 25,
+15, 12 and 23 us, in one record a code (8 and 18), each from the
+operating point at its own code, over the last 3 us of each stair. Each
+record begins with 3 us at 0.04 V, which gives the small-signal Rn (56 ohm
+at code 9 and ss_cold, against 58 ohm from the margin at the code). A
+first small level at 0.15 V read 30 % low, because the gain device already
+compresses there. With the bias settled, Rn is linear in DAC current to
+within 0.06 ohm between codes 8 and 18, so two curves suffice. C0 comes
+from the crystal file. The trip record spans 0.39 to 1.02 V, about the XT
+mean that the Rn records give at each amplitude (0.466 to 0.406 V at
+ss_cold), where a typed-in 0.37 V stood before. The trip moves by only
+1 mV for 80 mV of mean.
+
+Three attempts were made at the ss_cold agreement, with the model's own
+block decks run outside CI on the leaves extracted at the corner. Holds of 15
+to 25 us left the model one code high (code 10 at 0.707 V against 9 at
+0.654 V). Fitting each hold to an exponential to reach its end scattered
+by 0.5 to 3 ohm, because at least two slow states move (the XT mean and
+the XTB mean). Adding the squarer to the trip record, so that its load on
+the shared bias lines is present, lowered the trips from 0.668 and 0.651
+to 0.659 and 0.643 V, but cost 90 CPU-s more a corner and was not kept.
+The transistors locked code 9 because after the failed code-8 trial the
+comparator rose again at 0.650 to 0.653 V, while the model places the
+rising trip at 0.667 V, so its check at code 9 fails. Both the Rn reading
+(0.642 against 0.656 V at code 9) and the trip would have to be within
+about 5 mV. Rows ``model_amplitude`` and ``model_code`` are met (8.0 % and
+one code). At ff_hot_high, outside CI, the model locks code 16 against the
+transistors' 18, because Rn at code 18 on the top stair reads 12.8 ohm
+against about 11.9 ohm fully settled, which took a 114 us hold. The block
+runs now take about 260 CPU-s a corner, against 170 s before.

@@ -10,7 +10,7 @@ diaxtal design review
 =========
 
 The plan was read by reviewers who had only the specification and the plan.
-They worked concrete cases through it by hand and reported faults that they
+They worked concrete cases through it step by step and reported faults that they
 could show. The plan was fixed before design work started (cases R1 to R11).
 A second reading of the plan gave cases S1 to S3, which were then checked by
 simulation. Changes made while the leaves were designed were read once more
@@ -251,13 +251,12 @@ crossings that the specification's ranges allow: ff_hot_low (ff, 1.7 V,
 resistors and capacitors) and ff_hot_high (ff, 1.9 V, 125 C, high resistors
 and capacitors). The slow and cold case is the CI corner ss_cold. The
 figures are listed in the table below, from ``make crossings`` at commit
-b97c833 on the extracted core (the five drawn leaves extracted, the
-comparator and the kit cells from their schematics), without mismatch
-samples. The run before the comparator's change (design notes, note 38)
-is given in brackets where a figure moved. The trip amplitude at the
-passive crossings lies outside the one-way ramp of bench ``trip`` (0.57 to
-0.88 V), so it was taken from bench ``sensing``, run with ``signoff sim``
-at those two crossings.
+fe3a023 on the extracted core (the six drawn leaves extracted, the kit
+cells from their schematics), without mismatch samples. The run at commit
+b97c833, before the comparator was drawn and the model's records were
+changed, is given in brackets where a figure moved. That run read the trip
+at the passive crossings from bench ``sensing``, because bench ``trip``
+then ramped one way from 0.57 to 0.88 V.
 
 .. list-table::
    :header-rows: 1
@@ -268,44 +267,49 @@ at those two crossings.
      - ss_cold_low
      - ff_hot_high
    * - margin at code 31, at the corner's temperature
-     - 10.07 (10.08)
-     - 14.27 (14.34)
-     - 10.08
+     - 10.05 (10.07)
+     - 14.24 (14.27)
+     - 10.06 (10.08)
    * - DAC code 31 into the amplifier
      - 30.9 LSB
      - 30.2 LSB
      - 31.0 LSB
    * - settled XT at code 31, lowest XTB
      - 1.21 V, -0.045 V
-     - 1.38 V (1.40), -0.053 V (-0.055)
+     - 1.38 V, -0.053 V
      - 1.18 V, -0.044 V
    * - start-up to 0.5 V, clk_out steady
-     - 11.2 us (10.7), 10.5 us (10.0)
-     - 10.1 us (8.9), 9.8 us (8.6)
-     - 10.7 us (9.7), 10.5 us (9.6)
+     - 11.0 us (11.2), 10.3 us (10.5)
+     - 10.8 us (10.1), 10.3 us (9.8)
+     - 10.9 us (10.7), 10.7 us (10.5)
    * - trip amplitude
-     - 0.705 V (0.679)
-     - 0.544 V (0.570)
-     - 0.870 V (0.842)
+     - 0.710 V (0.705)
+     - 0.550 V (0.544)
+     - 0.878 V (0.870)
    * - duty at 0.5 V peak to peak
-     - 48.7 % (48.0)
-     - 48.3 % (48.8)
-     - 48.4 % (47.9)
+     - 48.6 % (48.7)
+     - 48.1 % (48.3)
+     - 48.2 % (48.4)
    * - calibration: code, XT, margin at the code, lowest over -40 to 125 C
      - not run
-     - code 8, 0.581 V, 4.37, 2.99
-     - code 18, 0.854 V, 6.29, 6.29
+     - code 8, 0.583 V, 4.36, 2.98
+     - code 18, 0.853 V, 6.27, 6.27
+   * - model: code, XT
+     - not run
+     - code 8, 0.573 V
+     - code 16, 0.832 V (no figure before)
 
 Every block works at the crossings, and the whole circuit locks at both
 passive crossings with its amplitude inside 0.5 to 1.0 V and margins above
 2. The threshold follows the resistor corner, because the offset current is
 the bench reference and does not track the resistor. The trip therefore
-spreads from 0.544 to 0.870 V over the passive crossings, a little wider
-than with the first comparator, and lies outside the 0.55 to 0.83 V of row
-``threshold`` at both. Start-up is about 1 us later than before, most likely
-from the comparator's larger copy on pbias. The crossings stay open in
-``signoff/pending`` (key ``crossings``) until the threshold is made to track
-the resistor.
+spreads from 0.550 to 0.878 V over the passive crossings, and lies above
+the 0.83 V of the threshold rows at ff_hot_high. ``make crossings`` ran to
+its end and exited 2, with two rows missed: ``xtb_valley`` (as at the CI
+corners, design notes, note 16) and ``model_code`` at ff_hot_high, where
+the model locks two codes low because its Rn at code 18 is read before the
+bias settles (design notes, note 55). The crossings stay open in
+``signoff/pending`` (key ``crossings``).
 
 6. Cases from the reading of the first whole circuit and the drawn core
 =======================================================================
