@@ -771,7 +771,8 @@ charge. The settling time is 2 us. At --samples 0 on the extracted leaves
 0.06 % at the three corners (48.468 and 50.859 % before, 48.406 and
 50.807 % after at tt), and the input drift over the window rose from at
 most 0.16 mV to at most 0.65 mV (ss_cold, 1.0 V), inside row
-``duty_settled``'s 1 mV. Each run fell from 30 to 16.5 s.
+``duty_settled``'s 1 mV. Run alone on an idle core, a run fell from 14.5
+to 8.0 CPU-s.
 
 49. Squarer trip read in the first period
 =========================================
@@ -864,8 +865,8 @@ reads 55 to 75 mV high. It then restarts 0.15 V below that edge at
 10 mV/us with 1 ns steps, the old slope, so the lag of about 20 mV and the
 figure do not move. The same mismatch sample is kept across the restart,
 and the deck stops 1 us after the edge. Against the old deck the figure
-moved by -0.07 to +0.18 mV over 20 samples at tt, and each run fell from
-20 to 9 CPU-s. The new deck reads 0.550 V at ss_cold_low and 0.878 V at
+moved by -0.07 to +0.18 mV over 20 samples at tt, and a run alone on an
+idle core fell from 19.8 to 9.3 CPU-s. The new deck reads 0.550 V at ss_cold_low and 0.878 V at
 ff_hot_high. Its output-chatter check now sees only about 12 cycles after
 the edge, where the old deck saw the whole ramp.
 

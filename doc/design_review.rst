@@ -552,3 +552,231 @@ once and the lock came one code high. Short waits are now stretched to
 eight cycles (design notes, note 45), and cases ``wait_shortest`` and
 ``check_raise_fast`` of the logic bench hold the sequence.
 
+
+9. Cases from the reading of the built macro
+============================================
+
+The built macro was read as netlists, layout scripts, benches, model and
+logic after the clean-clone run of commit 5099698, in three parts: layout
+matching, benches and their figures, model and logic. The layout reading
+found the matching claims of the drawn leaves true. The cases that needed
+work are listed in the table below. Figures come from the clean-clone run
+named in the README unless a case names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and its figure
+   * - X1
+     - No test called ``pulling()``, ``margin()`` or ``stability()`` of
+       ``tools/measure.py``. With the pulling lists cleared for each supply
+       and the witness check deleted, every test still passed, while
+       records of +2 ppm a temperature step and +12 ppm at 1.9 V read 4.0
+       in place of 16.0 ppm.
+     - high
+     - Tests of the three figures: that known answer with the supply and
+       temperature effects of either sign, unequal gm in either order, a
+       witness that does not move, a supply other than the folder's,
+       missing and garbled records, the 20 MHz arm of ``margin20`` and two
+       stability records giving two figures.
+     - ``tests/measure/test_bench_conditions.py``. The mutation above,
+       applied to a copy of commit 09c69f1, made 9 of its tests fail, while
+       all 181 measurement tests of that commit pass on the code (187 in
+       the named run).
+   * - X2
+     - The datasheet gave at most 16 waits (0.5 s) for a search, while a
+       search whose start-up takes four waits and whose trials all pass is
+       checked from code 0 upwards: 4 + 5 + 32 = 41 waits.
+     - high
+     - The bound of 41 waits (1.28 s at ``wait_log2`` 10 and 32.768 kHz)
+       is stated in the datasheet.
+     - Case ``longest_search`` of the logic bench, which counts 41 waits
+       before done.
+   * - X3
+     - The 1 kHz phase noise left out flicker noise. The .noise sweep
+       covered 11.96 to 11.99 MHz only, and idac has no bypass, so the
+       DAC's flicker noise moves the amplifier current.
+     - high
+     - A .noise from 10 Hz to 1 MHz of the DAC current and of the XT bias
+       at the locked code, turned into frequency noise by df/dI and df/dV
+       from the locked code and the next in the same run, and added to the
+       estimate (formula in the datasheet, section 11).
+     - The calibration bench at every corner, figures ``flicker_1khz_dbc``
+       and ``pn_1khz_dbc``: -145.2, -144.9 and
+       -152.0 dBc/Hz at tt, ss_cold and ff_hot, of which the flicker term
+       gives -145.2, -144.9 and -152.6 dBc/Hz.
+   * - X4
+     - The phase-noise bench ran at code 10 and 0.68 V at every corner,
+       while ss_cold and ff_hot lock at 9 and 12.
+     - medium
+     - The estimate runs inside the calibration bench, at the code and
+       amplitude on which that corner's transient locked.
+     - The calibration bench at every corner (datasheet, section 11).
+   * - X5
+     - The calibration script failed a run only on "error" and
+       "failed!". The model's DAC loop kept the previous code's current
+       after a failed op. ``dac_dnl.sp`` typed in its hold voltages.
+     - medium
+     - "simulation(s) aborted" and "timestep too small" also fail a run.
+       ``destroy all`` before each op of the DAC loop. The DNL bench
+       finds its hold voltages with the amplifier as the DAC's load.
+     - ``test_log_failures_found`` in ``tests/measure/test_calibration.py``.
+       Row ``dac_dnl`` of the DAC configuration: 0.281 LSB (ss_cold, sample 18),
+       with 0.148 to 1.015 V of headroom found over the corners and samples.
+   * - X6
+     - margin, stability, duty, startup and squarer_startup never showed
+       that the corner's temperature and supply took effect.
+     - medium
+     - The witness pair of ``benches/conditions/witness.spice`` and
+       v(vdd) are printed by each deck and checked by
+       ``tools/measure.py``, which fails the bench on a wrong supply (over 2 mV off) or a
+       temperature more than 15 C from the corner's.
+     - Figure ``witness_temp_c`` of the five benches. The witness reads
+       -39.8, 27.0 and 124.8 C at the three corners in the duty bench.
+   * - X7
+     - ``above`` drove only an adc_bridge in the calibration bench. The
+       core had no wire estimate between its leaves except on sq. The duty
+       bench drives XT with a pure sine, so the second harmonic of the
+       duty budget was assumed. ``amplifier_gm.sp`` fed the amplifier from
+       an ideal 31 uA source.
+     - medium
+     - A sky130_fd_sc_hd__buf_1 input and 20 fF on ``above``. Estimates
+       of 5 to 25 fF on xt, xtb, idac, pbias, nbias, valley, replica and
+       above in ``netlist/diaxtal_core.spice``, which the assembled core's
+       extraction will replace. The calibration bench prints the duty of
+       the oscillating core and the second harmonic at XT. The gm bench
+       is fed by the DAC at code 31.
+     - Calibration bench: the core's duty is 49.21, 49.01 and 49.27 %
+       at tt, ss_cold and ff_hot, against 49.46, 49.27 and 49.34 % for the
+       duty bench's sine at the same amplitude, with 0.16, 0.16 and 0.05 %
+       of second harmonic at XT (datasheet, section 5). Row ``amplifier_gm``: 455.6 uS (tt, 125 C, sample 7), against
+       478.6 uS from the ideal source (design notes, note 50).
+   * - X8
+     - The model ran its start-up on Rn read at 0.50 V peak to peak, which
+       its comment and the README called small-signal. The trip deck typed
+       in an XT mean of 0.37 V.
+     - low
+     - Each Rn record begins with 3 us at 0.04 V peak to peak, which gives
+       the small-signal Rn from its own record (56 ohm at code 9 and
+       ss_cold, against 58 ohm from the margin at the code). The trip
+       record takes its XT mean from the Rn records at each amplitude.
+     - Rows ``model_amplitude`` and ``model_code``: 7.72 % and one code
+       at ss_cold, 0.84 % and 1.00 % with no code error at tt and ff_hot.
+   * - X9
+     - The comparator's hysteresis (7 %) put the tt lock (0.678 V) below
+       the rising trip (0.700 V), which the threshold budget did not book.
+     - medium
+     - Booked in the budget below. The lock lies between the falling trip
+       and the rising trip plus one code, so the lock range is 0.56 to
+       0.88 V peak to peak. The drawn comparator's hysteresis is 8.4 to
+       9.0 % of the rising trip on the sensing sweep (design notes, note
+       52).
+     - Locks of the calibration bench: 0.679, 0.656 and 0.703 V at tt,
+       ss_cold and ff_hot.
+   * - X10
+     - The amplifier's NMOS drains on XTB (down to -54 mV) had no guard
+       ring. The squarer's stage and trip met2 ran 0.2 um apart for
+       28 um. The DAC's code inverters reached vdd through about
+       2.25 kohm of local interconnect.
+     - low
+     - A p-tap ring on vss around the amplifier's NMOS. The squarer's trip
+       reference rises on met3 from the replica drain and runs on met2
+       2.4 um clear of the stage track, so their coupling fell from 3.55 to
+       0.77 fF in the extraction. A met1 link and via1 join the DAC
+       inverters' rail to the vdd bus, which leaves 389 to 397 ohm from each
+       inverter's PMOS source to the vdd pin (resistance extraction of a
+       copy, against 2.0 kohm before). Each snake comment gives the lengths
+       that the extraction reports for its own script.
+     - DRC, LVS and the row of each block's configuration: SIGNOFF PASS for each of
+       the six block configurations in the named run.
+   * - X11
+     - ``make calibrate`` in a fresh clone ran on the leaves' schematics,
+       because nothing had been extracted.
+     - low
+     - The target runs ``signoff extract`` first and prints the netlist
+       of each leaf.
+     - ``make calibrate``, run in a fresh clone.
+   * - X12
+     - The worst margin at code 31 falls as 1/rk, and no document said
+       which motional resistance the macro serves.
+     - medium
+     - The datasheet states the largest rk for a margin of 5 and of 2 at
+       code 31.
+     - Figure ``margin_max`` of the named run: 10.06 x rk at tt and 125 C,
+       so rk up to 24.1 ohm for a margin of 5 and up to 60.4 ohm for a
+       margin of 2 (datasheet, section 4).
+   * - X13
+     - The model's Rn fixture typed in C0 = 4 pF rather than reading the
+       crystal file.
+     - medium
+     - C0 is read from ``benches/conditions/crystal.spice`` by the same
+       reader as the benches', and a test gives the model a crystal file
+       with another C0.
+     - Rows ``model_amplitude`` and ``model_code``.
+   * - X14
+     - The model was one code high at ss_cold on the bench crystal, and
+       four high on a crystal that no bench here uses, because Rn was read
+       before the XT bias settled (case M3).
+     - medium
+     - Rn read on stairs held 12 to 25 us, each record from its own code's
+       operating point. The bias is still not fully settled (0.1 to
+       0.3 ohm at ss_cold), and the trips are read without the squarer's
+       load on the bias lines, so the model stays one code high at ss_cold
+       after three attempts (design notes, note 55). The held-out crystal
+       was not rerun.
+     - Rows ``model_amplitude`` and ``model_code``: 7.72 % and one code
+       at ss_cold, 0.84 % and 1.00 % with no code error at tt and ff_hot.
+   * - X15
+     - ``make crossings`` exited 2. The trip bench's ramp could not reach
+       the trips at the passive crossings, and at ff_hot_high the model's
+       trip deck found no comparator edge, so the calibration bench failed
+       although the transistors locked at code 18 (0.854 V).
+     - medium
+     - The trip bench ramps fast to find the trip and then reads it on a
+       slow ramp from 0.15 V below, so it covers 0.46 to 1.02 V. The model's
+       curves are at codes 8 and 18, and its trip record spans 0.39 to
+       1.02 V.
+     - ``make crossings`` at commit fe3a023 ran to its end and exited 2 on
+       two missed rows, ``xtb_valley`` and ``model_code`` at ff_hot_high
+       (the model locks code 16, the transistors 18). The trip bench reads
+       0.550 and 0.878 V at the passive crossings, and the calibration bench
+       ran at both (section 5). The crossings stay pending.
+
+The threshold budget of the plan, with the hysteresis booked, is listed in
+the table below. The lock lies at or above the falling trip, because a code
+that is reached from above keeps ``above`` high until the amplitude falls
+below it, and below the rising trip plus one code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Contribution
+     - Spread of the lock
+   * - res_high_po corner and tc1 against d, ss_cold
+     - +4.5 %
+   * - res_high_po corner and tc1 against d, ff_hot
+     - -4 %
+   * - Reference copy mismatch and drain voltage
+     - +-3 %
+   * - Follower matching and valley ripple
+     - +-3 %
+   * - Comparator offset
+     - +-2 %
+   * - Comparator hysteresis (falling trip below the rising one)
+     - 0 to -9 %
+   * - Quantisation
+     - 0 to +12 %
+   * - Decision before the envelope settles
+     - -0.3 %
+
+With the hysteresis the lowest lock falls from 0.61 to 0.56 V peak to peak,
+while the highest stays at 0.88 V, so every lock remains inside the 0.5 to
+1.0 V of row ``amplitude_locked``. The locks of the named run are 0.679, 0.656 and 0.703 V at tt,
+ss_cold and ff_hot, and ``make crossings`` locked at 0.583 and 0.853 V at
+the passive crossings (section 5).

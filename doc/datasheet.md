@@ -69,6 +69,8 @@ The macro is specified over the conditions in the table below.
 | Output load | One sky130_fd_sc_hd__clkbuf_4 input and 50 fF |
 | Calibration clock | 1 MHz with 5 ns edges in the testbenches |
 
+The worst margin at code 31 falls as 1/rk, since gm_crit grows with rk. From the worst margin_max of the run of section 5 (10.06 x rk at 12 ohm, extracted core), the macro keeps a margin of 5 for motional resistances up to 10.06 x 12 / 5 = 24.1 ohm and a margin of 2 up to 10.06 x 12 / 2 = 60.4 ohm, for a 12 MHz crystal with the pins and C0 above.
+
 A wait must last at least five envelope time constants (2 Lk / rk) of the crystal in use. That is 20 ms for the crystal above, for example wait_log2 = 10 at 32.768 kHz. The testbenches use wait_log2 = 5 at 1 MHz with the scaled arm of section 7.
 
 The corners at which every row of section 5 is judged are listed in the table below.
@@ -81,29 +83,29 @@ The corners at which every row of section 5 is judged are listed in the table be
 
 ## 5. Characteristics
 
-All figures in this section come from the clean-clone CI run of commit 9411e52 (`.ci/run`, `signoff run signoff/diaxtal.toml`), which ended SIGNOFF OPEN with every failed row on the pending list. In the column Source, "extracted core" means that the five drawn blocks were simulated as Magic extracted them, with their wiring capacitance, while the comparator and the kit's standard cells were simulated from their schematics. The sign-off tool therefore reports these rows as met on the schematic. "Model" rows compare the real-number model with the transistors at the same corner, "logic" rows come from the calibrator around the model in Icarus, and "flow" rows from the routed calibrator. The worst value over the corners, temperatures and mismatch samples is given.
+All figures in this section come from the clean-clone CI run of commit 8bbd01b (`.ci/run`, `signoff run signoff/diaxtal.toml`), which ended SIGNOFF OPEN with its one failed row on the pending list. In the column Source, "extracted core" means that the six drawn blocks were simulated as Magic extracted them, with their wiring capacitance, while the kit's standard cells were simulated from their schematics. "Model" rows compare the real-number model with the transistors at the same corner, "logic" rows come from the calibrator around the model in Icarus, and "flow" rows from the routed calibrator. The worst value over the corners, temperatures and mismatch samples is given.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| margin_max, code 31, real crystal (.ac), -40 to 125 C | at least 5 x rk | 10.08 x rk | tt, 125 C | extracted core |
-| margin_locked, locked code, real crystal (.ac) | at least 2 x rk | 4.33 x rk | ff_hot | extracted core |
-| amplitude_locked, XT after calibration | 0.5 to 1.0 V pk-pk | 0.654 V | ss_cold | extracted core, whole circuit |
+| margin_max, code 31, real crystal (.ac), -40 to 125 C | at least 5 x rk | 10.06 x rk | tt, 125 C | extracted core |
+| margin_locked, locked code, real crystal (.ac) | at least 2 x rk | 4.32 x rk | ff_hot | extracted core |
+| amplitude_locked, XT after calibration | 0.5 to 1.0 V pk-pk | 0.656 V | ss_cold | extracted core, whole circuit |
 | supply_current after calibration | at most 60 uA | 22.9 uA | tt | extracted core, whole circuit |
-| duty_cycle, 20 mismatch samples, 0.5 and 1.0 V pk-pk at XT | 45 to 55 % | 46.94 % | ff_hot, 0.5 V, sample 6 | extracted core |
-| frequency_shift, codes 8, 16 and 31, -40 to 125 C, 1.7 to 1.9 V | at most 10 ppm | 3.24 ppm | ss_cold | extracted core |
-| model_amplitude, model against transistors | at most 15 % | 9.47 % | ss_cold | model |
+| duty_cycle, 20 mismatch samples, 0.5 and 1.0 V pk-pk at XT | 45 to 55 % | 46.53 % | ff_hot, 0.5 V, sample 17 | extracted core |
+| frequency_shift, codes 8, 16 and 31, -40 to 125 C, 1.7 to 1.9 V | at most 10 ppm | 3.23 ppm | ss_cold | extracted core |
+| model_amplitude, model against transistors | at most 15 % | 7.72 % | ss_cold | model |
 | model_code, model against transistors | at most 1 LSB | 1 LSB | ss_cold | model |
 | calibrates_typical, search settles on a code | done = 1 | 1 | tt | extracted core, whole circuit |
 | calibrates, search settles on a code | done = 1 | 1 at every corner | | extracted core, whole circuit |
-| frequency_error on the scaled arm | at most 1 % | 0.190 % | ss_cold | extracted core, whole circuit |
+| frequency_error on the scaled arm | at most 1 % | 0.178 % | ss_cold | extracted core, whole circuit |
 | loop_phase_margin, amplifier and squarer self-bias loops, -40 to 125 C | at least 60 deg | 90.9 deg | ff_hot, 125 C | extracted core |
-| startup_time to 0.5 V pk-pk at XT, code 31 | at most 50 us | 10.83 us | ss_cold | extracted core |
-| logic_bench, self-checking bench around the model | 0 failures | 0 of 14 cases | | logic |
+| startup_time to 0.5 V pk-pk at XT, code 31 | at most 50 us | 10.83 us | tt | extracted core |
+| logic_bench, self-checking bench around the model | 0 failures | 0 of 15 cases | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | logic |
 | flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 13.44 ns | slow | flow |
 | flow_hold_slack, slow and fast corners, 5 % derate | at least 0 ns | 0.158 ns | fast | flow |
 | flow_violations after the stock flow | 0 | 0 | | flow |
-| margin_20mhz, 20 MHz crystal, code 31 (stretch) | at least 3 x rk | 6.75 x rk | ss_cold | extracted core |
+| margin_20mhz, 20 MHz crystal, code 31 (stretch) | at least 3 x rk | 6.73 x rk | ss_cold | extracted core |
 
 The locked code and amplitude at each corner are shown below. The search locked on code 10, 9 and 12 at tt, ss_cold and ff_hot, and each margin at the locked code stays above 2 x rk.
 
@@ -113,6 +115,14 @@ The duty cycle of clk_out over 20 mismatch samples at each corner is shown below
 
 ![Duty cycle with mismatch](figures/duty_mismatch.png)
 
+The duty testbench drives XT with a pure sine. The duty cycle of the oscillating core itself is read once at each corner in the calibration testbench, over the window after the lock, as listed in the table below beside the sine of the duty testbench at the same amplitude (`signoff sim` of bench duty at the locked amplitude, no mismatch, on the extracted leaves of commit 8bbd01b). The second harmonic at XT stays well under the 1 % that the duty budget allows, and the core's duty lies within 0.3 % of the sine's.
+
+| Corner | Locked XT | Core's duty | Sine's duty | Second harmonic at XT |
+|---|---|---|---|---|
+| tt | 0.679 V | 49.21 % | 49.46 % | 0.16 % |
+| ss_cold | 0.656 V | 49.01 % | 49.27 % | 0.16 % |
+| ff_hot | 0.703 V | 49.27 % | 49.34 % | 0.05 % |
+
 ## 6. Calibration sequence
 
 Reset sets code 31, at which the crystal starts. A wait passes when the synchronised comparator output above is high on each of its last four clock cycles. The start-up window is four waits and ends at the first wait that passes. If none passes, fail is asserted.
@@ -121,11 +131,11 @@ The search then clears one bit at a time from the MSB down. A bit stays cleared 
 
 The calibration at tt is shown below (XT envelope as peak to peak per period, and the code and done against time). On the scaled arm every search of the run took the same number of waits and asserted done at 289.1 us.
 
-The calibration time on the real crystal comes from the model (section 8), which runs the calibrator's RTL with the real crystal (Lk 24 mH, rk 12 ohm) and `wait_log2` = 10 at 32.768 kHz, 31.25 ms a wait. At every corner the search took nine waits, a start-up wait, five trials, the recovery waits of the failed ones and the check, and asserted done 281 ms after the reset was released (figure `calibration_time_ms` of the run above, model). A search can take at most 16 waits, 0.5 s.
+The calibration time on the real crystal comes from the model (section 8), which runs the calibrator's RTL with the real crystal (Lk 24 mH, rk 12 ohm) and `wait_log2` = 10 at 32.768 kHz, 31.25 ms a wait. At tt and ss_cold the search took nine waits, a start-up wait, five trials, the recovery waits of the failed ones and the check, and asserted done 281 ms after the reset was released (figure `calibration_time_ms` of the run above, model). At ff_hot the check at code 11 failed on the real crystal and the code was raised to 12, so done came two waits later, at 344 ms. The longest search takes 41 waits (1.28 s at this clock): four start-up waits, five trials that all pass and clear the code to 0, and checks that fail at every code from 0 until code 31 holds. Case `longest_search` of the logic bench reaches that bound.
 
 ![Calibration at tt](figures/calibration_tt.png)
 
-The margin against the DAC code is shown below, on the real crystal (.ac) at each corner's own temperature (solid) and as the lowest of -40, 27 and 125 C (dashed). It comes from `make curves` in a work tree at commit d15d041, before the target was committed, on the extracted core. Its circuit, layout and margin testbench are those of 9411e52. The dotted lines mark 2 and 5 x rk. Every code from 6 up holds 2 x rk at every corner and temperature, the lowest being 2.23 x rk (ff_hot, 125 C).
+The margin against the DAC code is shown below, on the real crystal (.ac) at each corner's own temperature (solid) and as the lowest of -40, 27 and 125 C (dashed). It comes from `make curves` in the clean clone of commit 8bbd01b named in section 5, on the extracted core. The dotted lines mark 2 and 5 x rk. Every code from 6 up holds 2 x rk at every corner and temperature, the lowest being 2.23 x rk (ff_hot, 125 C).
 
 ![Margin against code](figures/margin_code.png)
 
@@ -146,19 +156,19 @@ Ck of the scaled arm is set so that the loop reactance cancels at 12.000 MHz at 
 
 ## 8. Model
 
-The real-number model `rtl/diaxtal_model.sv` follows the crystal's envelope A, the XT peak to peak, as dA/dt = A (Rn(I, A) - rk) / (2 Lk). Rn is the negative resistance that the amplifier presents to the motional arm at DAC current I. The comparator output rises when the amplitude seen through the detector's lag passes the rising trip and falls below the falling trip. Every parameter comes from block runs at the same corner inside the calibration bench: the DAC current at each code into the amplifier, Rn against amplitude at codes 9 and 13 with a sine current in place of the motional arm, the trips read at two ramp slopes and extended to zero, and the detector's lag from a step. The model is compared with the transistors on the scaled arm, at each corner of the run of section 5, as listed in the table below.
+The real-number model `rtl/diaxtal_model.sv` follows the crystal's envelope A, the XT peak to peak, as dA/dt = A (Rn(I, A) - rk) / (2 Lk). Rn is the negative resistance that the amplifier presents to the motional arm at DAC current I. The comparator output rises when the amplitude seen through the detector's lag passes the rising trip and falls below the falling trip. Every parameter comes from block runs at the same corner inside the calibration bench: the DAC current at each code into the amplifier, Rn against amplitude at codes 8 and 18 with a sine current in place of the motional arm and the crystal file's C0, read at a small-signal level and on stairs held until the bias of XT settles, the trips read at two ramp slopes about the XT mean of those records and extended to zero, and the detector's lag from a step. The model is compared with the transistors on the scaled arm, at each corner of the run of section 5, as listed in the table below.
 
 | Corner | Transistors, code and XT | Model, code and XT | Amplitude error | Code error | Calibration time, real crystal (model) |
 |---|---|---|---|---|---|
-| tt | 10, 0.678 V | 10, 0.677 V | 0.20 % | 0 | 281 ms |
-| ss_cold | 9, 0.654 V | 10, 0.716 V | 9.47 % | 1 | 281 ms |
-| ff_hot | 12, 0.703 V | 12, 0.675 V | 3.96 % | 0 | 281 ms |
+| tt | 10, 0.679 V | 10, 0.673 V | 0.84 % | 0 | 281 ms |
+| ss_cold | 9, 0.656 V | 10, 0.707 V | 7.72 % | 1 | 281 ms |
+| ff_hot | 12, 0.703 V | 12, 0.710 V | 1.00 % | 0 | 344 ms |
 
-The bias of XT keeps the history of the amplitude for 15 to 20 us, so Rn depends on how an amplitude was reached. Rn is therefore read on slow falling ramps after a hold at a larger amplitude, as in the search, and the bias is still not settled on them. This is the likely cause of the model's higher amplitude at ss_cold.
+The bias of XT keeps the history of the amplitude for 12 to 35 us, so Rn depends on how an amplitude was reached. Rn is read on held stairs that start from each curve code's own operating point, and the bias is still not fully settled at their ends (0.1 to 0.3 ohm at ss_cold). With the trips read without the squarer's load on the shared bias lines, this leaves the model one code high at ss_cold.
 
 ## 9. Calibration logic
 
-The calibrator is synthesisable SystemVerilog (`rtl/diaxtal_calibrator.sv`). Its logic bench runs it around the model in 14 self-checking cases (locks at low, middle and high codes, a crystal that never starts, a reset in mid-search, the shortest and the longest wait, and the cases of the design review), each checking the code held in every wait, and a reset test with unknown and random inputs. Waits shorter than eight cycles are stretched to eight, so `wait_log2` below 3 acts as 3. The calibrator was taken through the stock OpenROAD flow for sky130hd at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with a 5 % derate and a 20 ns clock, the 50 MHz limit of its clock input and 50 times the 1 MHz bench clock. The routed calibrator in the run of section 5 is described in the table below.
+The calibrator is synthesisable SystemVerilog (`rtl/diaxtal_calibrator.sv`). Its logic bench runs it around the model in 15 self-checking cases (locks at low, middle and high codes, a crystal that never starts, a reset in mid-search, the shortest and the longest wait, the longest search, and the cases of the design review), each checking the code held in every wait, and a reset test with unknown and random inputs. Waits shorter than eight cycles are stretched to eight, so `wait_log2` below 3 acts as 3. The calibrator was taken through the stock OpenROAD flow for sky130hd at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners, with a 5 % derate and a 20 ns clock, the 50 MHz limit of its clock input and 50 times the 1 MHz bench clock. The routed calibrator in the run of section 5 is described in the table below.
 
 | Quantity | Value |
 |---|---|
@@ -174,17 +184,17 @@ The power is the flow's estimate at the 20 ns constraint clock. The calibrator r
 
 ## 10. Layout
 
-The five analog blocks are drawn in Magic from the kit's device generators, and the comparator is a schematic. The area and extracted wiring capacitance of each drawn block in the run of section 5 are listed in the table below.
+The six analog blocks are drawn in Magic from the kit's device generators. The area and extracted wiring capacitance of each drawn block in the run of section 5 are listed in the table below.
 
 | Block | Area | Wiring |
 |---|---|---|
-| diaxtal_amplifier | 523 um2 | 99 fF |
+| diaxtal_amplifier | 552 um2 | 99 fF |
 | diaxtal_pseudo_resistor | 296 um2 | 35 fF |
-| diaxtal_dac | 2,860 um2 | 442 fF |
+| diaxtal_dac | 2,860 um2 | 443 fF |
 | diaxtal_detector | 6,189 um2 | 342 fF |
-| diaxtal_squarer | 4,655 um2 | 241 fF |
-| Total of the drawn blocks | 14,523 um2 | |
-| diaxtal_comparator | not drawn | |
+| diaxtal_comparator | 7,908 um2 | 509 fF |
+| diaxtal_squarer | 4,655 um2 | 240 fF |
+| Total of the drawn blocks | 22,461 um2 | |
 
 The drawn blocks are shown side by side below (`make figures`, from the GDS of `make layout`).
 
@@ -192,27 +202,34 @@ The drawn blocks are shown side by side below (`make figures`, from the GDS of `
 
 ## 11. Phase noise (estimate)
 
-ngspice has no periodic noise analysis, so the phase noise below is an estimate from .noise and is labelled as such. It was made by `signoff sim` of the testbench `benches/phase_noise.sp` with the post script `tools/phase_noise.py`, at tt on the extracted core (comparator and kit cells from their schematics) at code 10 and 0.68 V peak to peak. It was run in a work tree at commit d15d041 with this testbench, before it was committed. Its circuit, layout and testbench conditions are those of 9411e52. The motional arm is replaced by a test current, as in the margin testbench. The noise is the open-circuit noise density across the arm's terminals at the oscillation frequency, and the res_high_po resistors were first shown to produce 4kT/R noise in .noise (`benches/resistor_noise.sp`, power ratio 1.000 at all three corners, also row `resistor_noise` of the run of section 5).
+ngspice has no periodic noise analysis, so the phase noise below is an estimate from .noise and is labelled as such. It is made inside the calibration testbench at each corner of the run of section 5, by the deck and post script of `tools/phase_noise.py`, on the extracted core with the real crystal's pins and C0, at the code and amplitude on which that corner's transient locked. The motional arm is replaced by a test current, as in the margin testbench. The res_high_po resistors were first shown to produce 4kT/R noise in .noise (`benches/resistor_noise.sp`, row `resistor_noise` of the same run).
 
-The amplifier's noise is lumped into one source e_n in series with the motional arm, made of the pin noise and the thermal noise of rk. In oscillation the real parts of the loop cancel, so at an offset df the arm carries e_n / (2 Lk w_m), with w_m = 2 pi df. Half of that noise is phase noise, so
+The amplifier's noise is lumped into one source e_n in series with the motional arm, made of the open-circuit noise across the arm's terminals at the oscillation frequency and the thermal noise of rk. In oscillation the real parts of the loop cancel, so at an offset df the arm carries e_n / (2 Lk w_m), with w_m = 2 pi df. Half of that noise is phase noise. Flicker noise reaches the carrier as frequency noise instead. idac has no bypass, so the DAC's low-frequency current noise S_I moves the amplifier's bias and with it the loop frequency, and the amplifier's own flicker noise moves the XT bias, S_V. Both densities come from a .noise of 10 Hz to 1 MHz at the locked code, and the slopes df/dI and df/dV from the loop frequency at the locked code and the next, in the same run. The estimate is
 
-    L(df) = e_n^2 / (4 Lk^2 w_m^2 Im^2) + S_xt / Vpk^2
+    L(df) = e_n^2 / (4 Lk^2 w_m^2 Im^2) + S_xt / Vpk^2 + ((df/dI)^2 S_I + (df/dV)^2 S_V) / (2 df^2)
 
-where Im is the peak motional current at the locked amplitude, found from the small-signal transfer from motional current to XT at the oscillation frequency. The first term equals Leeson's (2 F k T / P_m) (f0 / (2 Q df))^2, with P_m = Im^2 rk / 2 the power in rk and F = e_n^2 / (4 k T rk). The second is the flat part, the open-arm noise density at XT (S_xt) against the XT amplitude Vpk. The estimate assumes that the amplifier's noise at its operating point holds in oscillation (stationary noise), and it leaves out flicker noise up-converted near the carrier and the noise of the squarer and the output buffer. Close to the carrier it is therefore optimistic. The flat part takes the arm as open, which holds where the arm's reactance 2 Lk w_m is large against the pin network (from about 10 kHz). At 1 kHz the flat part is 16 dB below the first term, so the error there is small. The results at tt are the datasheet's figures. The same estimate at the other corners, each at the code and amplitude on which it locked (section 5), is listed beside them in the table below.
+where Im is the peak motional current at the locked amplitude, found from the small-signal transfer from motional current to XT at the oscillation frequency. The first term equals Leeson's (2 F k T / P_m) (f0 / (2 Q df))^2, with P_m = Im^2 rk / 2 the power in rk and F = e_n^2 / (4 k T rk). The second is the flat part, the open-arm noise density at XT (S_xt) against the XT amplitude Vpk, which holds where the arm's reactance 2 Lk w_m is large against the pin network (from about 10 kHz). The third is the flicker term. The DAC's share of S_V is counted in both of its parts, so it errs high. The estimate assumes that the noise at the operating point holds in oscillation (stationary noise), and it leaves out the squarer and the output buffer. The results are listed in the table below, tt being the datasheet's figure.
 
 | Quantity | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Code, XT amplitude | 10, 0.68 V | 9, 0.654 V | 12, 0.703 V |
+| Code, XT amplitude | 10, 0.679 V | 9, 0.656 V | 12, 0.703 V |
 | Oscillation frequency, real crystal | 11.972 MHz | 11.972 MHz | 11.972 MHz |
-| Margin at the code | 4.57 x rk | 4.86 x rk | 4.33 x rk |
-| Noise across the arm's terminals | 1.51 nV/sqrt(Hz) | 1.33 nV/sqrt(Hz) | 1.75 nV/sqrt(Hz) |
+| Margin at the code | 4.56 x rk | 4.85 x rk | 4.32 x rk |
+| Noise across the arm's terminals | 1.51 nV/sqrt(Hz) | 1.33 nV/sqrt(Hz) | 1.74 nV/sqrt(Hz) |
 | Series noise with rk's own | 1.57 nV/sqrt(Hz) | 1.39 nV/sqrt(Hz) | 1.82 nV/sqrt(Hz) |
-| Peak motional current | 667 uA | 642 uA | 689 uA |
-| Crystal drive level | 2.67 uW | 2.48 uW | 2.85 uW |
-| Phase noise at 1 kHz (estimate) | -162.0 dBc/Hz | -162.8 dBc/Hz | -161.1 dBc/Hz |
-| Phase noise at 10 kHz (estimate) | -177.2 dBc/Hz | -178.0 dBc/Hz | -176.2 dBc/Hz |
-| Phase noise at 100 kHz (estimate) | -178.8 dBc/Hz | -179.7 dBc/Hz | -177.8 dBc/Hz |
-| Flat part (estimate) | -178.8 dBc/Hz | -179.7 dBc/Hz | -177.8 dBc/Hz |
+| Peak motional current | 667 uA | 645 uA | 689 uA |
+| Crystal drive level | 2.67 uW | 2.50 uW | 2.85 uW |
+| df/dI, DAC current | 1.82 Hz/uA | 1.92 Hz/uA | 0.73 Hz/uA |
+| df/dV, XT bias | 0.41 Hz/mV | 0.45 Hz/mV | 0.16 Hz/mV |
+| DAC current noise at 1 kHz | 19.1 pA/sqrt(Hz) | 18.1 pA/sqrt(Hz) | 21.5 pA/sqrt(Hz) |
+| XT bias noise at 1 kHz | 170 nV/sqrt(Hz) | 160 nV/sqrt(Hz) | 189 nV/sqrt(Hz) |
+| Flicker term at 1 kHz (estimate) | -145.2 dBc/Hz | -144.9 dBc/Hz | -152.6 dBc/Hz |
+| Phase noise at 1 kHz (estimate) | -145.2 dBc/Hz | -144.9 dBc/Hz | -152.0 dBc/Hz |
+| Phase noise at 10 kHz (estimate) | -171.5 dBc/Hz | -171.6 dBc/Hz | -174.7 dBc/Hz |
+| Phase noise at 100 kHz (estimate) | -178.7 dBc/Hz | -179.7 dBc/Hz | -177.8 dBc/Hz |
+| Flat part (estimate) | -178.8 dBc/Hz | -179.8 dBc/Hz | -177.8 dBc/Hz |
+
+The flicker term sets the phase noise up to about 10 kHz. Without it the estimate at 1 kHz would be about 17 dB lower at tt.
 
 ## 12. Open items
 
@@ -221,4 +238,5 @@ What is not met stands in `signoff/pending`, and is listed in the table below wi
 | Item | Reason |
 |---|---|
 | xtb_valley (project row) | Missed, -0.054 V at ss_cold against at least 0.05 V. Out of reach after three attempts, because XTB bottoms at code 31, where the drive is about three times what the crystal needs |
-| Threshold at the passive crossings | Outside CI, the trip follows the resistor corner (0.544 V with low resistors at ss_cold, 0.870 V with high resistors at ff_hot), so the threshold row misses there. The calibration still locked at 0.581 and 0.854 V |
+| Crossings outside CI | The trip follows the resistor corner (0.550 V with low resistors at ss_cold, 0.878 V with high resistors at ff_hot), so the threshold rows miss at ff_hot_high, and the model locks two codes below the transistors there. The calibration still locked at 0.583 and 0.853 V |
+| Assembled macro | The power-down, warm start, bypass and high drive range and the drawn core are not built yet |
