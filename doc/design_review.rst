@@ -700,7 +700,9 @@ named in the README unless a case names another run.
      - low
      - The target runs ``signoff extract`` first and prints the netlist
        of each leaf.
-     - ``make calibrate``, run in a fresh clone.
+     - ``make calibrate``, run in a fresh clone of commit 8bbd01b: it
+       extracted the six drawn leaves, printed each leaf's extracted
+       netlist, and locked code 10 at 0.679 V.
    * - X12
      - The worst margin at code 31 falls as 1/rk, and no document said
        which motional resistance the macro serves.
