@@ -44,7 +44,7 @@ The figures below come from `.ci/run` in a clean clone of commit 8bbd01b on 8 co
 | calibrates | at least 1 | 1 at every corner | | extracted core, whole circuit | met |
 | frequency_error on the scaled arm | at most 1 % | 0.178 % (0.060 to 0.178) | ss_cold | extracted core, whole circuit | met |
 | loop_phase_margin, amplifier and squarer loops | at least 60 deg | 90.9 deg (90.9 to 104.8) | ff_hot temp=125 | extracted core | met |
-| startup_time to 0.5 V peak to peak | at most 50 us | 10.83 us (10.33 to 10.83) | tt | extracted core | met |
+| startup_time to 0.5 V peak to peak on the scaled arm | at most 50 us | 10.83 us (10.33 to 10.83) | tt | extracted core | met |
 | logic_bench, failed cases of the logic bench | at most 0 | 0 of 15 |  | logic | met |
 | logic_reset, unknown outputs after reset | at most 0 | 0 |  | logic | met |
 | flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 13.44 ns | slow | flow | met |
@@ -55,7 +55,7 @@ The figures below come from `.ci/run` in a clean clone of commit 8bbd01b on 8 co
 | margin_locked_drift, -40 to 125 C at the held code (project) | at least 2 x rk | 3.334 x rk (3.334 to 4.324) | ss_cold | extracted core | met |
 | threshold_mismatch, 20 samples (project) | at least 0.55, at most 0.83 V | 0.733 V (0.651 to 0.733) | ff_hot sample 5 | extracted core | met |
 | threshold, trip amplitude (project) | at least 0.55, at most 0.83 V | 0.710 V (0.681 to 0.710) | ff_hot | extracted core | met |
-| clock_start, clk_out steady from power-up (project) | at most 50 us | 10.45 us (9.77 to 10.45) | tt | extracted core | met |
+| clock_start, clk_out steady from power-up on the scaled arm (project) | at most 50 us | 10.45 us (9.77 to 10.45) | tt | extracted core | met |
 | squarer_clock_start, squarer alone (project) | at most 50 us | 8.33 us (6.99 to 8.33) | ss_cold | extracted core | met |
 | duty_settled, input drift in the duty window (project) | at least -1, at most 1 mV | 0.332 mV (0.224 to 0.332) | tt | extracted core | met |
 | replica_tracking after a code step (project) | at most 6 us | 3.25 us (2.42 to 3.25) | ss_cold | extracted detector and comparator | met |

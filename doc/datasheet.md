@@ -99,7 +99,7 @@ All figures in this section come from the clean-clone CI run of commit 8bbd01b (
 | calibrates, search settles on a code | done = 1 | 1 at every corner | | extracted core, whole circuit |
 | frequency_error on the scaled arm | at most 1 % | 0.178 % | ss_cold | extracted core, whole circuit |
 | loop_phase_margin, amplifier and squarer self-bias loops, -40 to 125 C | at least 60 deg | 90.9 deg | ff_hot, 125 C | extracted core |
-| startup_time to 0.5 V pk-pk at XT, code 31 | at most 50 us | 10.83 us | tt | extracted core |
+| startup_time to 0.5 V pk-pk at XT, code 31, scaled arm (section 7) | at most 50 us | 10.83 us | tt | extracted core |
 | logic_bench, self-checking bench around the model | 0 failures | 0 of 15 cases | | logic |
 | logic_reset, unknown outputs after reset | 0 | 0 | | logic |
 | flow_setup_slack, slow and fast corners, 5 % derate | at least 0 ns | 13.44 ns | slow | flow |
@@ -125,7 +125,7 @@ The duty testbench drives XT with a pure sine. The duty cycle of the oscillating
 
 ## 6. Calibration sequence
 
-Reset sets code 31, at which the crystal starts. A wait passes when the synchronised comparator output above is high on each of its last four clock cycles. The start-up window is four waits and ends at the first wait that passes. If none passes, fail is asserted.
+Reset sets code 31, at which the crystal starts. A wait passes when the synchronised comparator output above is high on each of its last four clock cycles. The start-up window is four waits and ends at the first wait that passes. If none passes, fail is asserted. On the crystal of section 4 the start-up was not simulated on transistors, and in the model (section 8, run of section 5) it ends within the first 31.25 ms wait at every corner.
 
 The search then clears one bit at a time from the MSB down. A bit stays cleared only if the wait that follows passes, and a failed trial restores the bit and waits once more before the next trial. After the LSB a check wait runs at the result. If it fails, the code is raised by one and checked again, and fail is asserted if code 31 fails. Otherwise done is asserted and the code is held.
 
